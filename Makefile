@@ -1,0 +1,54 @@
+# gadmo build and sign-off
+
+VENV = .venv
+PYTHON = python3
+GADMO = $(PYTHON) -m gadmo
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Put the project's environment first, also for the benches that signoff runs
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export OMP_NUM_THREADS = 1
+
+.PHONY: all venv build prims netlists check test clean
+
+# Build everything, then sign bgr500 off
+all: venv
+	$(MAKE) build
+	signoff run signoff/bgr500.toml
+
+# Python environment with the pinned packages
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 $(VENV)/bin/python -m pip install -q -e ".[test]"
+	touch $@
+
+build: prims netlists
+
+# Layout primitives, always redrawn since a run takes seconds
+prims:
+	$(GADMO) prim pnp-array --device pnp_05v5 --ratio 8 --pattern centroid --guard ring
+
+# LVS netlists of the schematics
+netlists:
+	$(GADMO) netlist xschem/pnp_array.sch
+
+# Unit tests, every configuration whole, then the open items
+check: venv
+	$(MAKE) build
+	$(MAKE) test
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "make: signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "make: open items in signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+"""gadmo: SKY130 analog layout primitives and the blocks built from them."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,1 @@
+"""Layout checks that signoff does not make."""

@@ -1,0 +1,2 @@
+# Promises of pnp_array, with no ring
+cell = "pnp_array"
