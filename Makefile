@@ -9,7 +9,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export OMP_NUM_THREADS = 1
 
-.PHONY: all venv build prims netlists check test clean
+.PHONY: all venv build prims netlists check test clean probe-deadzone
 
 # Build everything, then sign bgr500 off
 all: venv
@@ -52,3 +52,12 @@ test:
 
 clean:
 	rm -rf build
+
+# Probe of the dead-zone sign at ss_cold, outside CI, with the header that signoff writes
+probe-deadzone: build
+	signoff sim signoff/bgr500.toml rings --corner ss_cold
+	mkdir -p build/run/probe-deadzone
+	cp build/signoff/bgr500.sim.rings/spec/rings/ss_cold/header.spice build/run/probe-deadzone/
+	cp probes/deadzone_sign.sp build/run/probe-deadzone/
+	cd build/run/probe-deadzone && ngspice -b deadzone_sign.sp > deadzone_sign.log 2>&1
+	grep -E "^(imbalance|current)" build/run/probe-deadzone/deadzone_sign.log

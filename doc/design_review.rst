@@ -1,0 +1,118 @@
+Design review findings
+======================
+
+This table follows every finding of the design review of the gadmo plan and every case of the second
+review of the plan. You find here what covers each one and how far it has come. A finding is covered
+only where the named test or run exists in this repository and passes in CI.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - Finding
+     - What fails
+     - Test or run that covers it
+     - Status
+   * - R1
+     - A dead core reads 0 on the start-up row
+     - The start-up bench's test with three recorded waveforms, and the start-up fault failing
+       ``spec:startup_1ms`` with a figure above 100 us
+     - Open, start-up issue
+   * - R2
+     - A mismatch sample stays in the dead zone at ss_cold
+     - The live-state rule of the op, tc and line benches, and the rows ``startup_10us_mc`` and
+       ``startup_1ms_mc`` with 50 samples
+     - Open, sizing and start-up issues
+   * - R3
+     - The start-up budget leaves out the charge on VBP
+     - ``startup_10us`` at ss_cold on the schematic, and the start-up charge printed by the sizing code
+     - Open, start-up issue
+   * - R4
+     - The mismatch budget is about twice too optimistic
+     - The sizing code's sigma against a 50-sample Monte Carlo of the schematic, and ``vref_sigma``
+     - Open, mismatch and loop issue
+   * - R5
+     - The Miller capacitor leaves too little phase margin
+     - The loop bench at all five corners and the stretch row ``loop_pm``
+     - Open, mismatch and loop issue
+   * - R6
+     - ngspice drops the declared resistor TC
+     - The ``rtc`` bench, its rewrite test at 125 C, and the rows ``tc_rtc`` and ``iq_rtc``
+     - Open, sizing issue
+   * - R7
+     - A mux code change dumps OUT's charge on VREF
+     - The amux4 ``recover`` bench at ss_cold and ff_hot
+     - Open, amux4
+   * - R8
+     - The ring check passes with nothing promised
+     - ``tests/test_rings.py``: a missing, empty or garbled promise file fails, a floating ring, a ring
+       with a gap and a ring on another net are missing. ``tests/test_pnp_array.py``: the PNP array
+       drawn with no guard promises nothing and its check fails. ``signoff run signoff/bgr500.toml``:
+       the faults ``pnp_ring_deleted`` and ``pnp_ring_strap_cut`` are caught by ``spec:promises``
+     - Covered for the PNP array. The fault "block asks for no ring" comes with ``gadmo block bgr500``
+   * - R9
+     - The unit length and R2 count from hand estimates are off
+     - The resistor probe tables and the five-corner sweep of the sizing code
+     - Open, sizing issue
+   * - B1
+     - Narrow resistor units alone exceed the sigma row
+     - The sizing code's resistor share of sigma against a resistor-only Monte Carlo
+     - Open, mismatch and loop issue
+   * - B2
+     - Unit counts are too coarse for the TC box
+     - The sizing study's table of box against R2 count at all five corners
+     - Open, sizing issue
+   * - B3
+     - A start-up device that always conducts breaks the second stage
+     - The start-up study's table of MSN currents at all corners and both supplies
+     - Open, start-up issue
+   * - B4
+     - CI time leaves out the faults and signs bgr500 off twice
+     - ``make check`` depends on the build alone and runs each configuration once. The closing note of
+       the PNP array landing gives the measured times of ``make check`` and of the signoff run
+     - Covered for the first landing, and each issue records its times again
+
+Second review
+-------------
+
+The second review read the plan and the specification. Each case below was rechecked by the probe or
+hand calculation it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - Case
+     - What fails
+     - How it was rechecked, and the rule it sets
+     - Status
+   * - 1
+     - The planned dead-zone imbalance, more R2B or more mirror current into B, lifts VB above VA.
+       In this core VB above VA makes the amplifier lower the current, so the imbalance pushes a
+       sample back to zero
+     - ``make probe-deadzone`` (open loop, ss_cold, plain resistors of the plan's values). With R2B 3%
+       high, VA - VB is -1.0 mV at 10 nA and -15.0 mV at 150 nA, and turns positive only near 200 nA.
+       With R2A 3% high it is +1.0 mV at 10 nA and +15.1 mV at 150 nA. Above the operating point, near
+       360 nA, both give VB above VA, which confirms the loop's sense. Rule: the imbalance must lift VA
+       above VB, by more R2A or less mirror current into B, and the sizing code centres R3 and R2/R1
+       with it included
+     - Holds for the plan. Not built yet, listed as ``tests:review2_deadzone_sign``
+   * - 2
+     - Mux leakage at the row's 1 nA per input moves the bgr500 TC by up to 26 ppm/C, and no bgr500
+       bench draws any DC current from VREF or VPTAT
+     - Hand calculation: 1 nA through R3 of 1.39 Mohm is 1.39 mV, or 17 ppm/C of box at 125 C. On node
+       B, 1 nA is 0.28% of 0.36 uA, which moves VREF by about 2.1 mV at the plan's -7.6 mV per 1%, or
+       26 ppm/C. Rule: amux4 is designed for 100 pA per input at 125 C, and the tc and rtc benches run
+       once more with the extracted amux4 attached
+     - Holds for the plan. Not built yet, listed as ``tests:review2_mux_leakage_tc``
+   * - 3
+     - The recover row does not state the load on OUT. With 20 pF of pad, board and probe, VREF drops
+       by 91% and recovers through R3 alone
+     - Hand calculation: 1.39 Mohm x 22 pF is 30.6 us, and recovery from 91% to 1% takes
+       ln(91) = 4.5 time constants, or 138 us, past the 100 us row. Rule: the amux4 description states
+       the greatest OUT load, including apad and the board, the recover bench and the break length use
+       it, and OUT gets a buffer if that load exceeds about 10 pF
+     - Holds for the plan. Not built yet, listed as ``tests:review2_mux_out_load``
