@@ -54,6 +54,8 @@ This writes `build/prims/pnp_array.promises.toml` first, then the Magic Tcl and 
 
 The enclosed area equals the hand value (2 x 6.44 + 6.70 + 2 x 1.5)^2 = 509.86 um2, which `tests/test_pnp_array.py` checks.
 
+Other ratios that fill an odd square of 3 x 3 or more are drawn the same way. A ratio of 24 (5 x 5) was drawn once outside CI, with a SPICE schematic of 25 units, and `signoff run --only drc,lvs,spec` found it clean in DRC and LVS with its ring found. CI builds only the ratio 8 array of bgr500.
+
 ## The ring check
 
 ```
