@@ -95,10 +95,10 @@ hand calculation it names.
        sample back to zero
      - ``make probe-deadzone`` (open loop, ss_cold, plain resistors of the plan's values). With R2B 3%
        high, VA - VB is -1.0 mV at 10 nA and -15.0 mV at 150 nA, and turns positive only near 200 nA.
-       With R2A 3% high it is +1.0 mV at 10 nA and +15.1 mV at 150 nA. Above the operating point, near
-       360 nA, both give VB above VA, which confirms the loop's sense. Rule: the imbalance must lift VA
-       above VB, by more R2A or less mirror current into B, and the sizing code centres R3 and R2/R1
-       with it included
+       With R2A 3% high it is +1.0 mV at 10 nA and +15.1 mV at 150 nA. Above the operating point, at
+       450 nA, both give VB above VA (-24.3 and -21.1 mV), which confirms the loop's sense. Rule: the
+       imbalance must lift VA above VB, by more R2A or less mirror current into B, and the sizing code
+       centres R3 and R2/R1 with it included
      - Holds for the plan. Not built yet, listed as ``tests:review2_deadzone_sign``
    * - 2
      - Mux leakage at the row's 1 nA per input moves the bgr500 TC by up to 26 ppm/C, and no bgr500

@@ -27,10 +27,10 @@ R2B b 0 {r2*kb}
 .control
 * Sweep both imbalances: R2B 3% high as planned, then R2A 3% high
 foreach scale 1.03 1.00
-  alterparam kb=$scale
-  alterparam ka=2.03-$scale
-  reset
   let scale_a = 2.03 - $scale
+  alterparam kb=$scale
+  alterparam ka=$&scale_a
+  reset
   echo "imbalance: R2A x $&scale_a, R2B x $scale"
   foreach current 10e-9 30e-9 60e-9 100e-9 150e-9 200e-9 250e-9 300e-9 360e-9 450e-9 600e-9
     alter IA dc=$current

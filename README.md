@@ -4,7 +4,7 @@ gadmo draws SKY130 analog layouts from a small set of primitives and builds from
 
 | block | what it is | state |
 |---|---|---|
-| bgr500 | self-biased bandgap, VREF = 500 mV, under 3 uA | PNP array drawn and signed off as a cell; sizing, schematic and benches to come |
+| bgr500 | self-biased bandgap, VREF = 500 mV, under 3 uA | PNP array drawn and signed off as a cell, with sizing, schematic and benches to come |
 | amux4 | 4:1 thick-oxide analog test mux | not built yet |
 | apad | analog pad with dual diodes and clamp | not built yet |
 
@@ -14,7 +14,7 @@ You need these tools on the machine. None of them comes from a Python registry.
 
 | tool | for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction, benches and planted faults. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list |
+| `signoff` | the project's sign-off of DRC, LVS, extraction, benches and planted faults. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list |
 | magic, netgen, klayout, ngspice, xschem | drawing, extraction, LVS, the ring check, simulation and schematics |
 | sky130A under `$PDK_ROOT` | the process kit |
 | python3 (3.11 or newer), make, patch | the package, the build and the planted faults |
