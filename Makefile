@@ -9,7 +9,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export OMP_NUM_THREADS = 1
 
-.PHONY: all venv build prims netlists check test clean probe-deadzone
+.PHONY: all venv build prims sizing netlists check test clean probe-deadzone probe-tables sweep-tables schematic-bgr500
 
 # Build everything, then sign bgr500 off
 all: venv
@@ -24,15 +24,21 @@ $(VENV)/installed: pyproject.toml
 	PIP_NO_CACHE_DIR=1 $(VENV)/bin/python -m pip install -q -e ".[test]"
 	touch $@
 
-build: prims netlists
+build: prims sizing netlists
 
 # Layout primitives, always redrawn since a run takes seconds
 prims:
 	$(GADMO) prim pnp-array --device pnp_05v5 --ratio 8 --pattern centroid --guard ring
 
-# LVS netlists of the schematics
+# Sizing of bgr500 from the committed characterisation and sweep tables
+sizing:
+	mkdir -p build
+	$(GADMO) size bgr500 --n 8 --iq 2u > build/bgr500.sizing.json
+
+# LVS and simulation netlists of the schematics
 netlists:
 	$(GADMO) netlist xschem/pnp_array.sch
+	$(GADMO) netlist xschem/bgr500.sch
 
 # Unit tests, every configuration whole, then the open items
 check: venv
@@ -61,3 +67,15 @@ probe-deadzone: build
 	cp probes/deadzone_sign.sp build/run/probe-deadzone/
 	cd build/run/probe-deadzone && ngspice -b deadzone_sign.sp > deadzone_sign.log 2>&1
 	grep -E "^(imbalance|current)" build/run/probe-deadzone/deadzone_sign.log
+
+# Characterisation tables that the sizing code reads, outside CI: run by hand and commit the tables
+probe-tables: build
+	$(PYTHON) probes/make_tables.py
+
+# R2 count sweep of the bgr500 schematic at every corner, outside CI: run by hand and commit the table
+sweep-tables: prims
+	$(PYTHON) probes/r2_sweep.py
+
+# Redraw the committed bgr500 schematic from the sizing, outside CI: run by hand and commit it
+schematic-bgr500: sizing
+	$(GADMO) schematic bgr500 --sizing build/bgr500.sizing.json --out xschem/bgr500.sch

@@ -40,8 +40,11 @@ First review
      - Open, mismatch and loop issue
    * - R6
      - ngspice drops the declared resistor TC
-     - The ``rtc`` bench, its rewrite test at 125 C, and the rows ``tc_rtc`` and ``iq_rtc``
-     - Open, sizing issue
+     - The ``rtc`` bench of ``signoff/bgr500.toml``, which gives every xhigh_po body the coefficients
+       that the kit declares. ``tests/test_benches.py`` holds one rewritten unit at 125 C within 1% of
+       R25 (1 + tc1 100 + tc2 100^2) at tt and ss_cold, and fails a netlist with no xhigh_po body. The
+       rows ``tc_rtc`` and ``iq_rtc`` are met on the schematic in ``signoff run signoff/bgr500.toml``
+     - Covered on the schematic. The rows stay pending for the block layout
    * - R7
      - A mux code change dumps OUT's charge on VREF
      - The amux4 ``recover`` bench at ss_cold and ff_hot
@@ -55,16 +58,21 @@ First review
      - Covered for the PNP array. The fault "block asks for no ring" comes with ``gadmo block bgr500``
    * - R9
      - The unit length and R2 count from hand estimates are off
-     - The resistor probe tables and the five-corner sweep of the sizing code
-     - Open, sizing issue
+     - ``make probe-tables`` measures the unit against length (a 1.41 um unit of 24 um is 35.5 kohm,
+       so 38 kohm needs 25.7 um). ``make sweep-tables`` sweeps the R2 count of the schematic at all five
+       corners through the tc and rtc benches, and ``gadmo size bgr500`` takes the count from that table.
+       ``tests/test_sizing.py`` holds the sizing to the table's choice and refuses a stale table
+     - Covered
    * - B1
      - Narrow resistor units alone exceed the sigma row
      - The sizing code's resistor share of sigma against a resistor-only Monte Carlo
      - Open, mismatch and loop issue
    * - B2
      - Unit counts are too coarse for the TC box
-     - The sizing study's table of box against R2 count at all five corners
-     - Open, sizing issue
+     - R1 has 8 units. The sizing study (``doc/bgr500_sizing.rst``) gives the box against the R2 count
+       at all five corners as simulated and with the declared TC, from ``make sweep-tables``, and the
+       count with the least worst box of both views is chosen
+     - Covered
    * - B3
      - A start-up device that always conducts breaks the second stage
      - The start-up study's table of MSN currents at all corners and both supplies

@@ -1,6 +1,8 @@
 """The gadmo command."""
 
 import argparse
+import json
+import os
 import sys
 from pathlib import Path
 
@@ -23,6 +25,20 @@ def main(argv=None) -> int:
     pnp.add_argument("--cell", default="pnp_array")
     pnp.add_argument("--out", default="build/prims")
 
+    # gadmo size bgr500
+    size = commands.add_parser("size", help="size a block and print its sizing JSON")
+    blocks = size.add_subparsers(dest="block", required=True)
+    sized = blocks.add_parser("bgr500", help="self-biased 500 mV bandgap")
+    sized.add_argument("--n", type=int, default=8, help="emitter ratio of Q2 to Q1")
+    sized.add_argument("--iq", default="2u", help="requested typical supply current, for example 2u")
+    sized.add_argument("--r2b", type=int, help="force the R2B unit count instead of the sweep table's choice")
+
+    # gadmo schematic bgr500
+    drawn = commands.add_parser("schematic", help="draw a block's xschem schematic from its sizing")
+    drawn.add_argument("block", choices=["bgr500"])
+    drawn.add_argument("--sizing", default="build/bgr500.sizing.json")
+    drawn.add_argument("--out", default="xschem/bgr500.sch")
+
     # gadmo netlist
     net = commands.add_parser("netlist", help="netlist an xschem schematic for LVS")
     net.add_argument("schematic")
@@ -39,16 +55,36 @@ def main(argv=None) -> int:
                        help="leave the verdict to the caller: exit 0 once the figures are printed")
     rings.add_argument("--run", help="run folder for Magic (default: build/run/rings-CELL)")
 
+    # gadmo bench op|tc|line|rtc
+    bench = commands.add_parser("bench", help="figures of a bgr500 bench, for signoff")
+    benches = bench.add_subparsers(dest="bench", required=True)
+    for name, about in (("op", "vref_mv and iq_ua of the op deck's run log"),
+                        ("tc", "tc_ppm (box method) and vref27_mv of the tc deck's run log"),
+                        ("line", "line_mv of the line deck's run log")):
+        post = benches.add_parser(name, help=about)
+        post.add_argument("--log", help="the deck's ngspice output (default: $SIGNOFF_DIR/run.log)")
+    rtc = benches.add_parser("rtc", help="op and tc with the kit's declared resistor TC (a signoff command bench)")
+    rtc.add_argument("--limits", default="signoff/bgr500.limits.toml", help="the limits file with the [[corner]] table")
+    rtc.add_argument("--op-deck", default="benches/bgr500_op.sp")
+    rtc.add_argument("--tc-deck", default="benches/bgr500_tc.sp")
+    rtc.add_argument("--models", help="the kit's resistor models (default: under $PDK_ROOT)")
+
     args = parser.parse_args(argv)
+    if args.command == "bench":
+        return _bench(args)
     try:
         if args.command == "prim":
             return _prim(args)
+        if args.command == "size":
+            return _size(args)
+        if args.command == "schematic":
+            return _schematic(args)
         if args.command == "netlist":
             print(f"gadmo: netlisting {args.schematic}", flush=True)
             print(f"gadmo: wrote {xschem.netlist(Path(args.schematic), Path(args.out))}")
             return 0
         return _rings(args)
-    except (kit.KitError, magic.MagicError, patterns.PatternError, xschem.XschemError) as error:
+    except (kit.KitError, magic.MagicError, patterns.PatternError, xschem.XschemError, ValueError) as error:
         print(f"gadmo: error: {error}", file=sys.stderr)
         return 2
 
@@ -61,6 +97,42 @@ def _prim(args) -> int:
                             device=args.device, cell=args.cell, out=args.out)
     for path in (built.promises, built.tcl, built.mag):
         print(f"gadmo: wrote {path}")
+    return 0
+
+
+def _size(args) -> int:
+    """Size bgr500, print the JSON on stdout and a summary on stderr."""
+    from gadmo.sizing import bgr500
+
+    iq = bgr500.parse_current(args.iq)
+    print(f"gadmo: sizing bgr500 for N = {args.n} and a request of {iq * 1e6:g} uA", file=sys.stderr, flush=True)
+    design = bgr500.bgr500(n=args.n, iq=iq, r2b_units=args.r2b)
+    resistors, estimates = design["resistors"], design["estimates"]
+    units = ", ".join(f"{name} {count}" for name, count in resistors["units"].items())
+    print(f"gadmo: units of {resistors['unit_length_um']} um ({resistors['unit_ohms'] / 1e3:.2f} kohm): {units}",
+          file=sys.stderr)
+    print(f"gadmo: VREF {estimates['vref_mv_27c']} mV at 27 C, TC {estimates['tc_ppm']['simulated']} ppm/C as simulated "
+          f"and {estimates['tc_ppm']['declared']} ppm/C with the declared resistor TC", file=sys.stderr)
+    print(f"gadmo: supply {estimates['iq_ua']['typical']} uA typical, worst {estimates['iq_ua']['worst_simulated']} uA "
+          f"as simulated and {estimates['iq_ua']['worst_declared']} uA with the declared TC", file=sys.stderr)
+    print(f"gadmo: start-up charge on VBP {estimates['startup']['charge_pc']} pC, "
+          f"{estimates['startup']['time_us_at_150na']} us at 150 nA", file=sys.stderr)
+    print(json.dumps(design, indent=1))
+    return 0
+
+
+def _schematic(args) -> int:
+    """Draw the bgr500 schematic from a sizing JSON."""
+    from gadmo import schematics
+
+    path = Path(args.sizing)
+    if not path.is_file():
+        raise schematics.SchematicError(f"no sizing at {path}; run make sizing")
+    try:
+        design = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise schematics.SchematicError(f"the sizing {path} is not JSON: {error}") from error
+    print(f"gadmo: wrote {schematics.write(schematics.bgr500(design), Path(args.out))}")
     return 0
 
 
@@ -79,3 +151,26 @@ def _rings(args) -> int:
         gds = layout
     extra = (["--netlist", args.netlist] if args.netlist else []) + (["--figures"] if args.figures else [])
     return rings.main([str(gds), "--promises", str(promise_file), *extra])
+
+
+def _bench(args) -> int:
+    """Print the figures of one bench, or say on stderr why the run has none."""
+    from gadmo.benches import BenchError, dc, rtc
+
+    try:
+        if args.bench == "rtc":
+            models = Path(args.models) if args.models else None
+            values = rtc.run(os.environ, Path(args.limits), Path(args.op_deck), Path(args.tc_deck), models)
+        else:
+            if args.log:
+                log = Path(args.log)
+            elif os.environ.get("SIGNOFF_DIR"):
+                log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+            else:
+                raise BenchError("give --log, or set SIGNOFF_DIR to the run folder that holds run.log")
+            values = dc.figures(args.bench, dc.read_log(log))
+    except BenchError as error:
+        print(f"gadmo: bench {args.bench}: {error}", file=sys.stderr)
+        return error.code
+    print(dc.format_figures(values), flush=True)
+    return 0

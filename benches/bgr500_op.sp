@@ -1,0 +1,19 @@
+* bgr500 operating point: VREF and supply current
+* The post step reads the line "op_point" and voids a run whose VREF lies outside 0.4 to 0.6 V.
+XDUT vdd 0 vref vptat vbp bgr500
+Vdd vdd 0 {vdd}
+Cload vref 0 2p
+
+* Start ngspice near the running state. A run that still settles outside 0.4 to 0.6 V is voided by the post step.
+* Set node A and the Q2 emitter E2 as well, because from a far start ngspice once left E2 at -5.5e8 V,
+* where R1's units pass almost no more current and Q2 is reverse biased.
+.nodeset v(vref)=0.5 v(vptat)=0.62 v(vbp)={vdd-1.4} v(xdut.a)=0.62 v(xdut.e2)=0.57
+
+* Hold the solution to 1 uV, since reltol 1e-3 let VREF wander by 0.4 mV between runs
+.option reltol=1e-6
+
+.control
+op
+echo "op_point $&v(vref) $&i(vdd)"
+.endc
+.end

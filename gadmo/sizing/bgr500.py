@@ -1,0 +1,375 @@
+"""bgr500 sizing."""
+
+from __future__ import annotations
+
+import csv
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from gadmo.benches import BenchError, rtc
+from gadmo.sizing import tables
+
+# Physical constants
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_C = 273.15
+
+# Limits that the sizing holds itself to
+IQ_WORST_CAP_A = 2.7e-6
+VREF_TARGET_V = 0.5
+TC_LIMIT_PPM = 50.0
+
+# Share of the requested supply current kept back for n-well leakage, the start-up device and mismatch
+RESERVE = 0.15
+
+# Resistor array
+RESISTOR = "sky130_fd_pr__res_xhigh_po_1p41"
+RESISTOR_WIDTH_UM = 1.41
+R1_UNITS = 8
+
+# Make R2A about 3% longer than R2B so that the dead zone has a sign that lifts VA above VB (design review S1)
+IMBALANCE = 0.03
+
+# Mirror unit, three series segments because the models are binned only up to L = 20 um
+PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
+NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
+UNIT_W_UM = 12.0
+UNIT_L_UM = 20.0
+SEGMENTS = 3
+
+# Currents of the other PMOS copies, as shares of one branch current
+SHARES = {"mp0": 2 / 3, "tail": 1 / 2, "bias": 1 / 4}
+
+# Thick-oxide gate capacitance from the kit's g5v0d10v5 models (epsrox 3.9, toxe 11.75 nm)
+COX_F_PER_UM2 = 3.9 * 8.854e-12 / 11.75e-9 * 1e-12
+
+# Move of VBP by one PMOS threshold (the kit's vth0 near -1.01 V) and the pull the plan guarantees
+VBP_MOVE_V = 1.0
+STARTUP_PULL_A = 0.15e-6
+
+# Junction leakage of the n-wells at 125 C, about 20 nA for each 10,000 um2, with wells about twice the gate area
+LEAKAGE_A_PER_UM2 = 20e-9 / 1e4
+WELL_PER_GATE = 2.0
+
+# Temperatures of the box estimate, and the coarser set of the R2 search
+TEMPS_C = tuple(range(-40, 126, 5))
+SEARCH_TEMPS_C = (-40, -10, 10, 27, 45, 65, 85, 105, 125)
+
+SWEEP_TABLE = Path(__file__).parent / "tables" / "bgr500_r2_sweep.csv"
+
+
+class SizingError(ValueError):
+    """A request that the sizing refuses, or an input it cannot use."""
+
+
+@dataclass(frozen=True)
+class Mos:
+    """One MOS device of the schematic: each of its segments is one instance."""
+
+    device: str
+    w_um: float
+    l_um: float
+    segments: int
+    role: str
+
+    @property
+    def gate_um2(self) -> float:
+        return self.w_um * self.l_um * self.segments
+
+
+def mos_table() -> dict[str, Mos]:
+    """Return the MOS devices of bgr500, keyed by schematic name."""
+    unit = dict(device=PMOS, l_um=UNIT_L_UM, segments=SEGMENTS)
+    return {
+        "MPA": Mos(w_um=UNIT_W_UM, role="mirror into node A", **unit),
+        "MPB": Mos(w_um=UNIT_W_UM, role="mirror into node B", **unit),
+        "MPO": Mos(w_um=UNIT_W_UM, role="mirror into R3 and VREF", **unit),
+        "MP0": Mos(w_um=UNIT_W_UM * SHARES["mp0"], role="diode that sets VBP, load of the second stage", **unit),
+        "MPT": Mos(w_um=UNIT_W_UM * SHARES["tail"], role="first-stage tail", **unit),
+        "MPBA": Mos(w_um=UNIT_W_UM * SHARES["bias"], role="upper diode of the cascode bias", **unit),
+        "MPBC": Mos(PMOS, UNIT_W_UM, UNIT_L_UM, 1, "lower diode of the cascode bias, sets VBC"),
+        "MCA": Mos(PMOS, UNIT_W_UM, UNIT_L_UM, 1, "cascode of MPA"),
+        "MCB": Mos(PMOS, UNIT_W_UM, UNIT_L_UM, 1, "cascode of MPB"),
+        "MCO": Mos(PMOS, UNIT_W_UM, UNIT_L_UM, 1, "cascode of MPO"),
+        "MI1": Mos(PMOS, 40.0, 8.0, 1, "input device on node A"),
+        "MI2": Mos(PMOS, 40.0, 8.0, 1, "input device on node B"),
+        "ML1": Mos(NMOS, 4.0, 20.0, 1, "diode of the first-stage load"),
+        "ML2": Mos(NMOS, 4.0, 20.0, 1, "output of the first-stage load"),
+        "MA5": Mos(NMOS, 12.0, 20.0, 1, "second stage, sinks the current of MP0"),
+        "MNB": Mos(NMOS, 4.0, 20.0, 1, "sink of the cascode bias, a copy of ML1"),
+        "MSN": Mos(NMOS, 0.42, 20.0, 1, "start-up from VDD into the tail, gate on VBP (first choice)"),
+    }
+
+
+# Declared resistor temperature coefficients
+
+def declared_coefficients(sheet_ohms: float) -> tuple[float, float, float]:
+    """Return tc1, tc2 and tnom that the kit declares for the xhigh_po body at one sheet resistance."""
+    try:
+        declared = rtc.kit_coefficients(rtc.kit_models())
+    except BenchError as error:
+        raise SizingError(str(error)) from error
+
+    # Evaluate tc1, an expression of the sheet resistance, with plain arithmetic only
+    values = []
+    for text in (declared.tc1, declared.tc2, declared.tnom):
+        expression = text.replace("sw_sky130_fd_pr__res_xhigh_po_rs", repr(float(sheet_ohms)))
+        if not re.fullmatch(r"[-+*/().0-9eE ]+", expression):
+            raise SizingError(f"cannot evaluate the declared coefficient {text!r}")
+        values.append(float(eval(expression, {"__builtins__": {}})))
+    return tuple(values)
+
+
+def declared_factor(temp_c: float, coefficients: tuple[float, float, float]) -> float:
+    """Return the declared body resistance at temp_c over its value at tnom."""
+    tc1, tc2, tnom = coefficients
+    delta = temp_c - tnom
+    return 1 + tc1 * delta + tc2 * delta * delta
+
+
+# Core solution with an ideal amplifier and mirror
+
+def thermal_voltage(temp_c: float) -> float:
+    return BOLTZMANN * (temp_c + ZERO_C) / CHARGE
+
+
+def _bisect(function, low: float, high: float, steps: int = 40) -> float:
+    """Find a root of an increasing function between low and high."""
+    if function(low) > 0 or function(high) < 0:
+        raise SizingError(f"no solution between {low:.4g} and {high:.4g}")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if function(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def core_point(temp_c: float, ohms: dict[str, float], n: int) -> dict[str, float]:
+    """Solve the core for VA = VB and equal branch currents, with resistances in ohms at temp_c."""
+
+    def branch_b(volts: float) -> float:
+        # Solve the Q2 current that puts node B at volts
+        def excess(log_current):
+            current = math.exp(log_current)
+            return tables.veb(current / n, temp_c) + current * ohms["R1"] - volts
+
+        return math.exp(_bisect(excess, math.log(n * tables.CURRENT_MIN_A), math.log(n * tables.CURRENT_MAX_A)))
+
+    def imbalance(log_q1):
+        # Compare the branch currents for one Q1 current
+        q1 = math.exp(log_q1)
+        volts = tables.veb(q1, temp_c)
+        return (q1 + volts / ohms["R2A"]) - (branch_b(volts) + volts / ohms["R2B"])
+
+    low = math.log(20 * tables.CURRENT_MIN_A)
+    high = math.log(tables.CURRENT_MAX_A / 2)
+    q1 = math.exp(_bisect(imbalance, low, high))
+    volts = tables.veb(q1, temp_c)
+    branch = q1 + volts / ohms["R2A"]
+    return {"branch_a": branch, "node_v": volts, "q1_a": q1, "vref_v": branch * ohms["R3"]}
+
+
+def resistances(units: dict[str, int], unit_ohms: float, factor: float = 1.0) -> dict[str, float]:
+    return {name: count * unit_ohms * factor for name, count in units.items()}
+
+
+def box_ppm(values: list[float], at_27: float) -> float:
+    """Return the box temperature coefficient of a sweep from -40 to 125 C."""
+    return 1e6 * (max(values) - min(values)) / (at_27 * 165.0)
+
+
+def tc_estimates(units: dict[str, int], unit_ohms: float, n: int, sheet_ohms: float,
+                 temps: tuple = TEMPS_C) -> dict[str, float]:
+    """Return the box estimate as simulated (no resistor TC) and with the declared TC."""
+    coefficients = declared_coefficients(sheet_ohms)
+    result = {}
+    for view in ("simulated", "declared"):
+        sweep = []
+        for temp in temps:
+            factor = declared_factor(temp, coefficients) if view == "declared" else 1.0
+            sweep.append(core_point(temp, resistances(units, unit_ohms, factor), n)["vref_v"])
+        at_27 = core_point(27, resistances(units, unit_ohms, declared_factor(27, coefficients) if view == "declared" else 1.0), n)
+        result[view] = box_ppm(sweep, at_27["vref_v"])
+    return result
+
+
+# Sweep table of the schematic
+
+def read_sweep(path: Path | None = None) -> tuple[dict[str, str], list[dict[str, str]]]:
+    """Return the settings line and the rows of the committed R2 sweep of the schematic."""
+    path = Path(path or SWEEP_TABLE)
+    if not path.is_file():
+        raise SizingError(f"no R2 sweep table at {path}; run make sweep-tables")
+    lines = path.read_text().splitlines()
+    settings = {}
+    for line in lines:
+        if line.startswith("# settings "):
+            settings = dict(word.split("=", 1) for word in line[len("# settings "):].split())
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    if not settings or not rows:
+        raise SizingError(f"the R2 sweep table {path} has no settings line or no rows")
+    for row in rows:
+        try:
+            int(row["r2b_units"]), float(row["box_ppm"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"the R2 sweep table {path} has a garbled row {row}") from error
+        if row.get("view") not in ("simulated", "declared"):
+            raise SizingError(f"the R2 sweep table {path} has an unknown view in {row}")
+    return settings, rows
+
+
+def pick_r2(rows: list[dict[str, str]], corners: int = 5) -> tuple[int, dict[int, float]]:
+    """Return the R2B count whose worst box over corners and both views is least, with each count's worst."""
+    worst: dict[int, float] = {}
+    seen: dict[int, set] = {}
+    for row in rows:
+        count = int(row["r2b_units"])
+        worst[count] = max(worst.get(count, 0.0), float(row["box_ppm"]))
+        seen.setdefault(count, set()).add((row["corner"], row["view"]))
+    complete = {count: value for count, value in worst.items() if len(seen[count]) == 2 * corners}
+    if not complete:
+        raise SizingError("no R2 count in the sweep table has every corner in both views")
+    best = min(complete, key=lambda count: (complete[count], count))
+    return best, complete
+
+
+# Sizing
+
+def parse_current(text: str) -> float:
+    """Read a current such as 2u, 1.5uA or 2e-6."""
+    match = re.fullmatch(r"\s*([0-9.]+(?:[eE][-+]?\d+)?)\s*([munp]?)A?\s*", str(text))
+    if not match:
+        raise SizingError(f"cannot read the current {text!r}; write for example 2u")
+    return float(match.group(1)) * {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}[match.group(2)]
+
+
+def check_ratio(n: int) -> int:
+    """Refuse an N that the PNP array cannot place as a common centroid."""
+    side = math.isqrt(n + 1)
+    if n < 8 or side * side != n + 1 or side % 2 == 0:
+        raise SizingError(f"N = {n} cannot be placed as a common centroid: N + 1 must be an odd square of 9 or more "
+                          f"(N = 8, 24, 48, ...)")
+    return n
+
+
+def total_share() -> float:
+    """Return the supply current in units of one branch current."""
+    return 3 + sum(SHARES.values())
+
+
+def bgr500(n: int = 8, iq: float = 2e-6, r2b_units: int | None = None) -> dict:
+    """Size bgr500 for a PNP ratio n and a requested typical supply current iq (A)."""
+    check_ratio(n)
+    if not iq > 0:
+        raise SizingError(f"the requested supply current {iq} A must be positive")
+
+    # Branch currents from the request
+    branch = (1 - RESERVE) * iq / total_share()
+    currents = {"branch": branch, **{name: share * branch for name, share in SHARES.items()}}
+
+    # Unit resistor from R1 carrying the PTAT half of a branch at 27 C, then scaled so that the solved core draws the branch
+    unit_target = thermal_voltage(27) * math.log(n) / (branch / 2) / R1_UNITS
+    formula = formula_r2(n, unit_target)
+    solved = core_point(27, resistances(_units(formula), unit_target), n)["branch_a"]
+    unit_target *= solved / branch
+    length = round(tables.unit_length_um(RESISTOR, "nominal", unit_target), 1)
+    unit_ohms = tables.unit_ohms(RESISTOR, "nominal", length)
+
+    # R2 from the committed sweep of the schematic, or as the caller forces it
+    sweep_worst = {}
+    if r2b_units is None:
+        settings, rows = read_sweep()
+        expected = {"n": str(n), "unit_length_um": f"{length:.1f}", "r1_units": str(R1_UNITS)}
+        stale = {key: (settings.get(key), value) for key, value in expected.items() if settings.get(key) != value}
+        if stale:
+            raise SizingError(f"the R2 sweep table was made for other settings {stale} (table, now); run make sweep-tables")
+        r2b_units, sweep_worst = pick_r2(rows)
+    units = _units(r2b_units)
+
+    # R3 for 500 mV at 27 C
+    point = core_point(27, resistances(units, unit_ohms), n)
+    units["R3"] = round(VREF_TARGET_V / (point["branch_a"] * unit_ohms))
+
+    estimates = _estimates(n, units, length, unit_ohms, currents)
+    if estimates["iq_ua"]["worst_declared"] > IQ_WORST_CAP_A * 1e6 or estimates["iq_ua"]["worst_simulated"] > IQ_WORST_CAP_A * 1e6:
+        raise SizingError(f"a request of {iq * 1e6:.3g} uA gives a worst supply current of "
+                          f"{estimates['iq_ua']['worst_declared']:.3g} uA with the declared resistor TC, over the "
+                          f"{IQ_WORST_CAP_A * 1e6:.3g} uA that the sizing allows under the 3 uA row")
+
+    return {
+        "block": "bgr500",
+        "request": {"n": n, "iq_a": iq},
+        "currents_a": currents,
+        "pnp": {"device": "sky130_fd_pr__pnp_05v5_W3p40L3p40", "q1_units": 1, "q2_units": n},
+        "resistors": {"device": RESISTOR, "width_um": RESISTOR_WIDTH_UM, "unit_length_um": length,
+                      "unit_ohms": round(unit_ohms, 1), "units": units,
+                      "r2b_formula_units": formula, "r2b_sweep_worst_ppm": {str(k): round(v, 2) for k, v in sorted(sweep_worst.items())}},
+        "mos": {name: {"device": mos.device, "w_um": round(mos.w_um, 3), "l_um": mos.l_um, "segments": mos.segments,
+                       "role": mos.role} for name, mos in mos_table().items()},
+        "estimates": estimates,
+    }
+
+
+def _units(r2b_units: int) -> dict[str, int]:
+    """Return the unit counts for one R2B count, R3 still to be set."""
+    return {"R1": R1_UNITS, "R2A": r2b_units + round(IMBALANCE * r2b_units), "R2B": r2b_units, "R3": 1}
+
+
+def formula_r2(n: int, unit_ohms: float) -> int:
+    """Return the R2B count that balances the two box estimates of the ideal core."""
+    guess = round(R1_UNITS * 11)
+    best = None
+    for count in range(guess - 4, guess + 5):
+        units = _units(count)
+        point = core_point(27, resistances(units, unit_ohms), n)
+        units["R3"] = max(1, round(VREF_TARGET_V / (point["branch_a"] * unit_ohms)))
+        boxes = tc_estimates(units, unit_ohms, n, sheet_ohms=2000.0, temps=SEARCH_TEMPS_C)
+        score = max(boxes.values())
+        if best is None or score < best[0]:
+            best = (score, count)
+    return best[1]
+
+
+def _estimates(n, units, length, unit_ohms, currents) -> dict:
+    """Return the VREF, TC, supply-current and start-up estimates."""
+    mos = mos_table()
+    share = total_share()
+
+    # VREF and TC at nominal resistance
+    point = core_point(27, resistances(units, unit_ohms), n)
+    boxes = tc_estimates(units, unit_ohms, n, sheet_ohms=2000.0)
+
+    # Supply current over the resistor corners, the temperature ends and both views
+    pmos_gate = sum(device.gate_um2 for device in mos.values() if device.device == PMOS)
+    leakage_125 = LEAKAGE_A_PER_UM2 * WELL_PER_GATE * pmos_gate
+    worst = {"simulated": 0.0, "declared": 0.0}
+    # Take the sheet resistance of each resistor corner from the kit's parameters_res files, 2000 +- 300 ohm/sq
+    for corner, sheet in (("nominal", 2000.0), ("high", 2300.0), ("low", 1700.0)):
+        corner_ohms = tables.unit_ohms(RESISTOR, corner, length)
+        coefficients = declared_coefficients(sheet)
+        for temp in (-40, 27, 125):
+            for view in worst:
+                factor = declared_factor(temp, coefficients) if view == "declared" else 1.0
+                branch = core_point(temp, resistances(units, corner_ohms, factor), n)["branch_a"]
+                total = share * branch + (leakage_125 if temp == 125 else 0.0)
+                worst[view] = max(worst[view], total)
+
+    # Charge on the VBP gate line
+    on_vbp = ("MPA", "MPB", "MPO", "MP0", "MPT", "MSN")
+    gate_f = COX_F_PER_UM2 * sum(mos[name].gate_um2 for name in on_vbp)
+    charge = gate_f * VBP_MOVE_V
+    return {
+        "vref_mv_27c": round(point["vref_v"] * 1e3, 2),
+        "branch_ua_27c": round(point["branch_a"] * 1e6, 4),
+        "tc_ppm": {"simulated": round(boxes["simulated"], 2), "declared": round(boxes["declared"], 2)},
+        "iq_ua": {"typical": round(share * point["branch_a"] * 1e6, 4),
+                  "worst_simulated": round(worst["simulated"] * 1e6, 4),
+                  "worst_declared": round(worst["declared"] * 1e6, 4),
+                  "leakage_125c": round(leakage_125 * 1e6, 4)},
+        "startup": {"vbp_gate_pf": round(gate_f * 1e12, 3), "charge_pc": round(charge * 1e12, 3),
+                    "time_us_at_150na": round(charge / STARTUP_PULL_A * 1e6, 1)},
+    }

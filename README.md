@@ -4,7 +4,7 @@ gadmo draws SKY130 analog layouts from a small set of primitives and builds from
 
 | block | what it is | state |
 |---|---|---|
-| bgr500 | self-biased bandgap, VREF = 500 mV, under 3 uA | PNP array drawn and signed off as a cell, with sizing, schematic and benches to come |
+| bgr500 | self-biased bandgap, VREF = 500 mV, under 3 uA | PNP array signed off as a cell. Sizing, schematic and the DC benches meet the DC rows on the schematic. Start-up, mismatch, loop and layout to come |
 | amux4 | 4:1 thick-oxide analog test mux | not built yet |
 | apad | analog pad with dual diodes and clamp | not built yet |
 
@@ -26,7 +26,7 @@ make          # makes .venv, builds every layout and netlist from source, runs s
 make check    # unit tests, then signoff run on every configuration, whole, then prints signoff/pending
 ```
 
-`make check` depends on the build alone, so CI signs bgr500 off once. `.ci/run` checks the tools and the kit, makes its own `.venv` with the pinned packages of `pyproject.toml`, and calls `make check`.
+`make check` depends on the build alone, so CI signs bgr500 off once. The build sizes bgr500 from the committed tables, netlists its schematic and draws the PNP array. `.ci/run` checks the tools and the kit, makes its own `.venv` with the pinned packages of `pyproject.toml`, and calls `make check`.
 
 ## The PNP array
 
@@ -55,6 +55,40 @@ This writes `build/prims/pnp_array.promises.toml` first, then the Magic Tcl and 
 The enclosed area equals the hand value (2 x 6.44 + 6.70 + 2 x 1.5)^2 = 509.86 um2, which `tests/test_pnp_array.py` checks.
 
 Other ratios that fill an odd square of 3 x 3 or more are drawn the same way. A ratio of 24 (5 x 5) was drawn once outside CI, with a SPICE schematic of 25 units, and `signoff run --only drc,lvs,spec` found it clean in DRC and LVS with its ring found. CI builds only the ratio 8 array of bgr500.
+
+## bgr500 sizing and schematic
+
+bgr500 is the current-mode bandgap of the reference paper (A Triple-Mode DC-DC Buck Converter with DPSS Function, section III.2). A cascoded PMOS mirror feeds equal currents into node A (Q1 and R2A), node B (R1 into the eight Q2 units, and R2B) and R3, whose top is VREF. A two-stage amplifier holds A equal to B and drives the mirror's gate line VBP. `doc/bgr500_sizing.rst` gives the design, its currents and unit counts, and every DC row at every corner.
+
+| port | direction | level |
+|---|---|---|
+| VDD | supply | 3.0 to 3.6 V |
+| VSS | ground | 0 V |
+| VREF | output | 500 mV, drives gates only |
+| VPTAT | test output | node B |
+| VBP | test output | the mirror gate line |
+
+You size the block and draw its schematic with these commands.
+
+| command | what it does | when |
+|---|---|---|
+| `gadmo size bgr500 --n 8 --iq 2u > build/bgr500.sizing.json` | picks currents, the unit resistor, the unit counts and the MOS sizes, and prints its estimates on stderr | every build (`make sizing`) |
+| `make schematic-bgr500` | draws `xschem/bgr500.sch` from the sizing JSON | by hand after a sizing change, then commit the schematic |
+| `make probe-tables` | measures one resistor unit against length and one PNP's VEB against current and temperature, into `gadmo/sizing/tables/` | by hand, then commit the tables |
+| `make sweep-tables` | sweeps the R2B count of the schematic at all five corners through the tc and rtc benches, into `gadmo/sizing/tables/bgr500_r2_sweep.csv` | by hand after a change of unit length or design, then commit the table |
+
+The sizing refuses an N that the PNP array cannot place as a common centroid (N + 1 must be an odd square), a request whose worst supply-current estimate exceeds 2.7 uA, and a sweep table made for another unit length. `tests/test_schematics.py` fails when the committed schematic is not the one the sizing draws, and holds every device size of its netlist equal to the sizing.
+
+## bgr500 benches
+
+| bench | deck or command | prints |
+|---|---|---|
+| op | `benches/bgr500_op.sp`, then `gadmo bench op` | `vref_mv`, `iq_ua` |
+| tc | `benches/bgr500_tc.sp` (ten temperatures from 125 to -40 C), then `gadmo bench tc` | `tc_ppm` by the box method, `vref27_mv` |
+| line | `benches/bgr500_line.sp` (3.0 to 3.6 V in 0.1 V steps), then `gadmo bench line` | `line_mv`, the greatest minus the least VREF |
+| rtc | `gadmo bench rtc` | `iq_ua`, and `tc_ppm` at each corner's own temperature and supply |
+
+ngspice drops the temperature coefficients that the kit declares for the xhigh_po body. The rtc bench reads them from the kit at run time and lengthens every unit by 1 + tc1 dT + tc2 dT^2 at each temperature. A run whose VREF lies outside 0.4 to 0.6 V at any point is void and prints no figure, so a dead core never passes a row.
 
 ## The ring check
 
