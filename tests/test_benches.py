@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -417,3 +418,25 @@ def test_rtc_refuses_a_garbled_kit_file(capsys, signoff_point):
     code, figures, error = bench(capsys, "rtc", "--models", CASES / "garbled_models_resistors.spice")
     assert code == 2 and not figures
     assert "resbody" in error
+
+
+# Check the line figure with a second simulation
+
+def test_line_figure_against_a_dc_sweep(tmp_path):
+    # Run the line bench at tt, 27 C through signoff
+    command = ["signoff", "sim", "signoff/bgr500.toml", "line", "--corner", "tt", "--schematic", "--at", "temp=27",
+               "--out", str(tmp_path / "signoff")]
+    print("running", " ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    figure = float(re.search(r"line_mv=(\S+)", result.stdout)[1])
+
+    # Sweep VDD with a dc analysis on the same deck, netlist and models
+    folder = tmp_path / "signoff" / "spec" / "line" / "tt_temp_27.0"
+    deck = re.sub(r"(?s)\.control.*\.endc", ".control\ndc vdd 3.0 3.6 0.05\n"
+                  "let span = (maximum(v(vref)) - minimum(v(vref))) * 1e6\necho \"span_uv $&span\"\n.endc",
+                  (folder / "run.sp").read_text())
+    (tmp_path / "dc.sp").write_text(deck.replace(".include cells.spice", f".include {folder / 'cells.spice'}"))
+    out = rtc.simulate((tmp_path / "dc.sp").read_text(), tmp_path, "dc")
+    span = float(re.search(r"(?m)^span_uv (\S+)", out)[1])
+    print(f"line bench {figure * 1000:.1f} uV, dc sweep {span:.2f} uV")
+    assert abs(figure * 1000 - span) <= 1.5
