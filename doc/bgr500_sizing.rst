@@ -48,8 +48,9 @@ copy of the first stage's diode current. The mirror devices therefore sit at a s
 close to their own VSG, as MP0 does, which keeps the copy accurate over supply.
 
 The start-up device MSN is the first choice that the plan names: an NMOS from VDD into the tail
-node with its gate on VBP. It is off in the running state at every corner. The start-up issue
-studies it against other connections.
+node with its gate on VBP. It is off in the running state. Rerunning the 35 op decks of the vref and
+iq rows with MSN's drain current printed gave at most 1.2 pA, at the fs_cold corner moved to 125 C and 3.6 V.
+The start-up issue studies it against other connections.
 
 R2A is three units longer than R2B (3.4%). In the dead zone, where both PNPs are off, that lifts VA
 above VB, which the amplifier answers with more current (design review, second review, case 1). The
@@ -65,8 +66,8 @@ sizing reads three committed tables and works in this order.
    and splits the rest into currents: one share for each of the three branches, 2/3 for MP0, 1/2
    for the tail and 1/4 for the cascode bias.
 #. It sizes R1 for the PTAT half of a branch at 27 C, solves the core with an ideal amplifier and
-   mirror against the PNP table, and scales the unit until the solved branch current is the one it
-   asked for. The resistor table turns that unit into a length, rounded to 0.1 um.
+   mirror against the PNP table, and scales the unit by the ratio of the solved branch current to
+   the one it asked for. The resistor table turns that unit into a length, rounded to 0.1 um.
 #. It takes the R2B count from the committed sweep of the schematic (below), and refuses a sweep
    table made for another N, unit length or R1 count.
 #. It sets R3 for 500 mV at 27 C, and computes its estimates of VREF, the box TC as simulated and
@@ -232,9 +233,9 @@ may weigh against area. The ideal-core estimate of the sizing code put the balan
 DC rows on the schematic
 ------------------------
 
-Every figure below is from the ``signoff run signoff/bgr500.toml`` that ``make check`` ran in the work
-tree at commit e6e6419 (``build/signoff/bgr500/spec/values.csv``). Each cell is the corner's worst figure over the
-row's ``at`` points. signoff judges these rows on the schematic until the layout exists, and lists
+Every figure below is from the ``signoff run signoff/bgr500.toml`` that ``make check`` ran in the
+work tree at commit e6e6419 (``build/signoff/bgr500/spec/values.csv``). Each cell is the corner's
+worst figure over the row's ``at`` points. signoff judges these rows on the schematic until the layout exists, and lists
 each row itself as open because bgr500 has no layout yet. The line figures are a few steps of the
 1 uV to which the deck's echo prints VREF.
 
@@ -341,12 +342,13 @@ What differs from the plan
 - A 1.41 um unit of 24 um is 35.5 kohm in the combined model set (``make probe-tables``), not the
   plan's 38 kohm. The sizing reads the table, and the unit is 24.9 um.
 - The PNP's VEB moves with the resistor corner, because the kit scales the PNP's saturation current
-  by a parameter (sw_rdp) that the resistor corner files set. At 0.2 uA and 27 C it lies 4.1 mV above tt at ss_cold
-  and 6.3 mV below at sf_hot (``pnp_veb_corners.csv``). The sizing's estimates use the tt table,
+  by a parameter (sw_rdp) that the resistor corner files set. At 0.2 uA and 27 C it lies 4.1 mV
+  above tt at ss_cold and 6.3 mV below at sf_hot (``pnp_veb_corners.csv``). The sizing's estimates use the tt table,
   while the sweep and the rows simulate every corner.
-- The cascode sink MNB leaves saturation at ss_cold and sf_hot, where VBC falls to about 0.05 V at
-  3.0 V. The cascodes keep their bias, since VBC then follows the diode stack, and every row is met
-  there. A lower stack is a choice for the mismatch issue.
+- The cascode sink MNB leaves saturation with slow PMOS at -40 C and 3.0 V. VBC is 0.045 V at
+  ss_cold and 0.021 V at the sf_hot corner moved to -40 C, against 0.49 V at tt (the op decks of
+  the iq row, rerun with VBC printed). The cascodes keep their bias, since VBC then follows the
+  diode stack, and every row is met there. A lower stack is a choice for the mismatch issue.
 
 Open items
 ----------
@@ -355,8 +357,8 @@ Open items
   at tt settled there by source stepping at 5 of its 10 temperatures (45, 27, -10, -25 and -40 C),
   and found the running state at the other five. With mismatch switched on, 77 of the 250 samples
   of the ``vref_sigma`` row settle there in the op bench (16 at tt, 28 at ss_cold, 2 at ff_hot, 7
-  at sf_hot and 24 at fs_cold), which voids them. The tail connection of MSN cannot leave a zero state in which the
-  amplifier's offset points down, since A and B both sit at 0 V. The start-up issue chooses the
+  at sf_hot and 24 at fs_cold), which voids them. The tail connection of MSN cannot leave a zero
+  state in which the amplifier's offset points down, since A and B both sit at 0 V. The start-up issue chooses the
   connection. ``tests:bgr500_zero_state`` in signoff/pending holds it until then.
 - The decks set node A and the Q2 emitter E2 with ``.nodeset`` besides the ports, because ngspice
   once settled with E2 at -5.5e8 V from a far start. The layout must label both nets so that the

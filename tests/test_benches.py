@@ -1,6 +1,5 @@
 """Tests of the bgr500 benches."""
 
-import math
 import os
 import re
 import subprocess
@@ -10,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from gadmo import cli
-from gadmo.benches import BenchError, DeadCore, dc, rtc
+from gadmo.benches import BenchError, dc, rtc
 
 ROOT = Path(__file__).parent.parent
 

@@ -9,15 +9,8 @@ from pathlib import Path
 import pytest
 
 from gadmo import schematics, xschem
-from gadmo.sizing import bgr500 as sizing
 
 ROOT = Path(__file__).parent.parent
-
-
-@pytest.fixture(scope="module")
-def design():
-    print("sizing bgr500 for N = 8 and 2 uA")
-    return sizing.bgr500(n=8, iq=2e-6)
 
 
 @pytest.fixture(scope="module")

@@ -18,13 +18,6 @@ CASES = Path(__file__).parent / "cases" / "sizing"
 
 
 @pytest.fixture(scope="module")
-def design():
-    """Size bgr500 once for the module, as the build does."""
-    print("sizing bgr500 for N = 8 and 2 uA")
-    return sizing.bgr500(n=8, iq=2e-6)
-
-
-@pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     """Run the op and tc benches on the schematic at tt through signoff."""
     out = tmp_path_factory.mktemp("signoff")
