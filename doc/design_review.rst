@@ -25,7 +25,9 @@ First review
      - A mismatch sample stays in the dead zone at ss_cold
      - The live-state rule of the op, tc and line benches, and the rows ``startup_10us_mc`` and
        ``startup_1ms_mc`` with 50 samples
-     - Open, sizing and start-up issues
+     - The live-state rule is built. The op, tc, line and rtc benches void a run with VREF outside 0.4
+       to 0.6 V, ``tests/test_benches.py`` feeds them dead logs and ``tests/test_schematics.py`` forces
+       the schematic into the zero state. The start-up rows are open for the start-up issue
    * - R3
      - The start-up budget leaves out the charge on VBP
      - ``startup_10us`` at ss_cold on the schematic, and the start-up charge printed by the sizing code

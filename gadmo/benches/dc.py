@@ -15,7 +15,7 @@ LINE_SUPPLIES = (3.0, 3.1, 3.2, 3.3, 3.4, 3.5, 3.6)
 BOX_TEMPERATURE_C = 27
 BOX_SPAN_K = 165.0
 
-# Void a run outside this band, as finding R2 of the Design review findings asks.
+# Void a run outside this band, as finding R2 of the design review asks
 LIVE_V = (0.4, 0.6)
 
 # Match ngspice error lines
