@@ -6,7 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-from gadmo import kit, magic, patterns, prims, xschem
+from gadmo import kit, magic, patterns, prims, schematics, xschem
+from gadmo.sizing import bgr500 as sizing, tables
 
 
 def main(argv=None) -> int:
@@ -84,7 +85,8 @@ def main(argv=None) -> int:
             print(f"gadmo: wrote {xschem.netlist(Path(args.schematic), Path(args.out))}")
             return 0
         return _rings(args)
-    except (kit.KitError, magic.MagicError, patterns.PatternError, xschem.XschemError, ValueError) as error:
+    except (kit.KitError, magic.MagicError, patterns.PatternError, xschem.XschemError, schematics.SchematicError,
+            sizing.SizingError, tables.TableError) as error:
         print(f"gadmo: error: {error}", file=sys.stderr)
         return 2
 
@@ -102,11 +104,9 @@ def _prim(args) -> int:
 
 def _size(args) -> int:
     """Size bgr500, print the JSON on stdout and a summary on stderr."""
-    from gadmo.sizing import bgr500
-
-    iq = bgr500.parse_current(args.iq)
+    iq = sizing.parse_current(args.iq)
     print(f"gadmo: sizing bgr500 for N = {args.n} and a request of {iq * 1e6:g} uA", file=sys.stderr, flush=True)
-    design = bgr500.bgr500(n=args.n, iq=iq, r2b_units=args.r2b)
+    design = sizing.bgr500(n=args.n, iq=iq, r2b_units=args.r2b)
     resistors, estimates = design["resistors"], design["estimates"]
     units = ", ".join(f"{name} {count}" for name, count in resistors["units"].items())
     print(f"gadmo: units of {resistors['unit_length_um']} um ({resistors['unit_ohms'] / 1e3:.2f} kohm): {units}",
@@ -123,8 +123,6 @@ def _size(args) -> int:
 
 def _schematic(args) -> int:
     """Draw the bgr500 schematic from a sizing JSON."""
-    from gadmo import schematics
-
     path = Path(args.sizing)
     if not path.is_file():
         raise schematics.SchematicError(f"no sizing at {path}; run make sizing")

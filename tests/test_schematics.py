@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from gadmo import schematics, xschem
+from gadmo import cli, schematics, xschem
 
 ROOT = Path(__file__).parent.parent
 
@@ -107,3 +107,13 @@ def test_zero_state_voids_the_op_run(tmp_path):
     print(result.stdout[-1500:])
     assert "dead or stuck" in result.stdout
     assert "row vref, not measured" in result.stdout
+
+
+@pytest.mark.parametrize("text, message", [(None, "no sizing"), ("{not json", "is not JSON")])
+def test_command_refuses_a_missing_or_garbled_sizing(tmp_path, capsys, text, message):
+    sizing_file = tmp_path / "bgr500.sizing.json"
+    if text is not None:
+        sizing_file.write_text(text)
+    assert cli.main(["schematic", "bgr500", "--sizing", str(sizing_file), "--out", str(tmp_path / "out.sch")]) == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "out.sch").exists()
