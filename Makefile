@@ -9,7 +9,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export OMP_NUM_THREADS = 1
 
-.PHONY: all venv build prims sizing netlists check test clean probe-deadzone probe-tables sweep-tables schematic-bgr500
+.PHONY: all venv build prims sizing netlists check test clean probe-deadzone probe-tables sweep-tables schematic-bgr500 startup-study
 
 # Build everything, then sign bgr500 off
 all: venv
@@ -79,3 +79,7 @@ sweep-tables: prims
 # Redraw the committed bgr500 schematic from the sizing, outside CI: run by hand and commit it
 schematic-bgr500: sizing
 	$(GADMO) schematic bgr500 --sizing build/bgr500.sizing.json --out xschem/bgr500.sch
+
+# Start-up study of the MSN connections at every corner, outside CI: run by hand and commit the tables
+startup-study: build
+	$(PYTHON) probes/startup_study.py

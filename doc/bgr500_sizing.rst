@@ -47,10 +47,9 @@ The cascode gate VBC comes from a stack of two PMOS diodes, MPBA and MPBC, which
 copy of the first stage's diode current. The mirror devices therefore sit at a source-drain voltage
 close to their own VSG, as MP0 does, which keeps the copy accurate over supply.
 
-The start-up device MSN is the first choice that the plan names: an NMOS from VDD into the tail
-node with its gate on VBP. It is off in the running state. Rerunning the 35 op decks of the vref and
-iq rows with MSN's drain current printed gave at most 1.2 pA, at the fs_cold corner moved to 125 C and 3.6 V.
-The start-up issue studies it against other connections.
+The start-up device MSN and the Miller capacitor CC across MA5 are chosen in the start-up study
+(``doc/bgr500_startup.rst``). MSN is four series 0.42/20 um NMOS segments from VBP to VSS with the
+gate on VBC, and CC is a 32 x 32 um MiM capacitor of 2.07 pF, a first cut that the loop study sizes.
 
 R2A is three units longer than R2B (3.4%). In the dead zone, where both PNPs are off, that lifts VA
 above VB, which the amplifier answers with more current (design review, second review, case 1). The
@@ -60,7 +59,7 @@ Running the sizing
 ------------------
 
 ``make`` and ``make check`` run ``gadmo size bgr500 --n 8 --iq 2u > build/bgr500.sizing.json``. The
-sizing reads three committed tables and works in this order.
+sizing reads four committed tables and works in this order.
 
 #. It takes 15% of the request as a reserve for n-well leakage, the start-up device and mismatch,
    and splits the rest into currents: one share for each of the three branches, 2/3 for MP0, 1/2
@@ -72,9 +71,11 @@ sizing reads three committed tables and works in this order.
    table made for another N, unit length or R1 count.
 #. It sets R3 for 500 mV at 27 C, and computes its estimates of VREF, the box TC as simulated and
    with the declared resistor TC, the supply current (typical, and the worst over the three
-   resistor corners and -40, 27 and 125 C in both views) and the charge on VBP.
-#. It refuses N that the PNP array cannot place as a common centroid, and a request whose worst
-   supply-current estimate exceeds 2.7 uA.
+   resistor corners and -40, 27 and 125 C in both views, with MSN's worst running current from the
+   start-up study added) and the charge on VBP with the time to move it.
+#. It refuses N that the PNP array cannot place as a common centroid, a request whose worst
+   supply-current estimate exceeds 2.7 uA, and a start-up study in which MSN's running current
+   reaches a quarter of MP0's.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +93,9 @@ sizing reads three committed tables and works in this order.
    * - ``bgr500_r2_sweep.csv``
      - ``make sweep-tables`` (``probes/r2_sweep.py``)
      - the box of the schematic at every corner for three R2B counts, from the tc and rtc benches
+   * - ``bgr500_startup_study.csv``
+     - ``make startup-study`` (``probes/startup_study.py``)
+     - MSN's currents and both start-up figures of each studied connection (``doc/bgr500_startup.rst``)
 
 Currents and devices
 --------------------
@@ -184,8 +188,8 @@ All figures in this section are printed by ``gadmo size bgr500 --n 8 --iq 2u``.
    * - MSN
      - nfet_g5v0d10v5
      - 0.42 / 20
-     - 1
-     - start-up, first choice
+     - 4
+     - start-up from VBP to VSS, gate on VBC
 
 The mirror segments and the input pair are first choices too. The mismatch issue sizes them from
 the sensitivities of VREF.
@@ -233,11 +237,12 @@ may weigh against area. The ideal-core estimate of the sizing code put the balan
 DC rows on the schematic
 ------------------------
 
-Every figure below is from the ``signoff run signoff/bgr500.toml`` that ``make check`` ran in the
-work tree at commit e6e6419 (``build/signoff/bgr500/spec/values.csv``). Each cell is the corner's
-worst figure over the row's ``at`` points. signoff judges these rows on the schematic until the layout exists, and lists
-each row itself as open because bgr500 has no layout yet. The line figures are a few steps of the
-1 uV to which the deck's echo prints VREF.
+Every figure below is from ``signoff run signoff/bgr500.toml`` in the work tree of the commit that
+brought the start-up study (``build/signoff/bgr500/spec/values.csv``), except the line row, which
+comes from ``signoff sim signoff/bgr500.toml line --schematic`` after the line deck's last change in
+that commit. Each cell is the corner's worst figure over the row's ``at`` points. signoff judges these
+rows on the schematic until the layout exists, and lists each row itself as open because bgr500 has
+no layout yet.
 
 .. list-table::
    :header-rows: 1
@@ -254,18 +259,18 @@ each row itself as open because bgr500 has no layout yet. The line figures are a
      - 480 to 520 mV
      - 496.03
      - 496.51
-     - 495.53
+     - 495.55
      - 494.74
-     - 496.72
+     - 496.76
      - 14.74 mV
    * - ``tc``, box TC as simulated
      - at most 50 ppm/C
-     - 36.3
+     - 36.0
      - 37.4
-     - 35.4
+     - 32.5
      - 33.4
-     - 38.0
-     - 12.0 ppm/C
+     - 33.3
+     - 12.6 ppm/C
    * - ``iq``, supply current, worst of -40, 27, 125 C and 3.0, 3.6 V
      - at most 3 uA
      - 1.707
@@ -276,28 +281,32 @@ each row itself as open because bgr500 has no layout yet. The line figures are a
      - 0.994 uA
    * - ``line``, VREF change from 3.0 to 3.6 V, worst of -40, 27, 125 C
      - at most 3 mV
-     - 0.005
-     - 0.005
-     - 0.005
-     - 0.005
-     - 0.004
-     - 2.995 mV
+     - 0.188
+     - 0.128
+     - 0.244
+     - 0.067
+     - 0.400
+     - 2.600 mV
    * - ``tc_rtc``, box TC with the declared resistor TC
      - at most 50 ppm/C
      - 30.2
      - 31.0
-     - 29.7
+     - 30.5
      - 32.4
-     - 30.0
+     - 32.2
      - 17.6 ppm/C
    * - ``iq_rtc``, supply current with the declared resistor TC, worst as for iq
      - at most 3 uA
-     - 2.189
+     - 2.190
      - 1.943
-     - 2.524
+     - 2.525
      - 2.520
-     - 1.944
-     - 0.476 uA
+     - 1.945
+     - 0.475 uA
+
+The line figures at 125 C (0.07 to 0.40 mV) come from MSN, whose running current at 125 C grows with
+the supply and takes a share of MA5's current. With the previous tail connection they were a few uV
+at every point.
 
 Estimates against the schematic
 -------------------------------
@@ -357,9 +366,9 @@ Open items
   at tt settled there by source stepping at 5 of its 10 temperatures (45, 27, -10, -25 and -40 C),
   and found the running state at the other five. With mismatch switched on, 77 of the 250 samples
   of the ``vref_sigma`` row settle there in the op bench (16 at tt, 28 at ss_cold, 2 at ff_hot, 7
-  at sf_hot and 24 at fs_cold), which voids them. The tail connection of MSN cannot leave a zero
-  state in which the amplifier's offset points down, since A and B both sit at 0 V. The start-up issue chooses the
-  connection. ``tests:bgr500_zero_state`` in signoff/pending holds it until then.
+  at sf_hot and 24 at fs_cold), which voids them. These counts were taken with the tail connection
+  of MSN that this note first drew. The start-up study (``doc/bgr500_startup.rst``) replaced it and
+  gives the counts with the chosen connection.
 - The decks set node A and the Q2 emitter E2 with ``.nodeset`` besides the ports, because ngspice
   once settled with E2 at -5.5e8 V from a far start. The layout must label both nets so that the
   decks still find them after extraction.

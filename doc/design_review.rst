@@ -20,18 +20,25 @@ First review
      - A dead core reads 0 on the start-up row
      - The start-up bench's test with three recorded waveforms, and the start-up fault failing
        ``spec:startup_1ms`` with a figure above 100 us
-     - Open, start-up issue
+     - The figure is covered. ``tests/test_startup.py`` gives 0, 50 and 300 us for the three
+       waveforms, 100.5 us for an entry just past the row, and fails a missing, truncated or garbled
+       waveform. The fault run is not caught: with MSN removed the Miller capacitor still starts the
+       core on the 1 ms ramp (``doc/bgr500_startup.rst``), listed in signoff/pending
    * - R2
      - A mismatch sample stays in the dead zone at ss_cold
      - The live-state rule of the op, tc and line benches, and the rows ``startup_10us_mc`` and
        ``startup_1ms_mc`` with 50 samples
      - The live-state rule is built. The op, tc, line and rtc benches void a run with VREF outside 0.4
        to 0.6 V, ``tests/test_benches.py`` feeds them dead logs and ``tests/test_schematics.py`` forces
-       the schematic into the zero state. The start-up rows are open for the start-up issue
+       the schematic into the zero state. ``startup_1ms_mc`` is met on the schematic with all 50
+       samples. ``startup_10us_mc`` is not: no sample starts after the 10 us ramp, and the start-up
+       study shows one start-up device out of reach of it (signoff/pending)
    * - R3
      - The start-up budget leaves out the charge on VBP
      - ``startup_10us`` at ss_cold on the schematic, and the start-up charge printed by the sizing code
-     - Open, start-up issue
+     - The charge is covered. The sizing prints 10.88 pC and the time at 150 nA and at MSN's own pull,
+       and ``tests/test_startup.py`` holds the time at 150 nA within 35% of a simulated 1 V fall of
+       VBP. ``startup_10us`` at ss_cold is not met (300 us), listed in signoff/pending
    * - R4
      - The mismatch budget is about twice too optimistic
      - The sizing code's sigma against a 50-sample Monte Carlo of the schematic, and ``vref_sigma``
@@ -78,7 +85,10 @@ First review
    * - B3
      - A start-up device that always conducts breaks the second stage
      - The start-up study's table of MSN currents at all corners and both supplies
-     - Open, start-up issue
+     - Covered. ``doc/bgr500_startup.rst`` gives MSN's zero-state, dead-zone and running currents at
+       five corners and both supplies from ``make startup-study``. The chosen MSN runs at most 0.113
+       of MP0's current, and the sizing refuses a study table in which it reaches a quarter
+       (``tests/test_sizing.py``)
    * - B4
      - CI time leaves out the faults and signs bgr500 off twice
      - ``make check`` depends on the build alone and runs each configuration once. The closing note of
@@ -109,7 +119,9 @@ hand calculation it names.
        450 nA, both give VB above VA (-24.3 and -21.1 mV), which confirms the loop's sense. Rule: the
        imbalance must lift VA above VB, by more R2A or less mirror current into B, and the sizing code
        centres R3 and R2/R1 with it included
-     - Holds for the plan. Not built yet, listed as ``tests:review2_deadzone_sign``
+     - Built: R2A is three units above R2B. The start-up study (``doc/bgr500_startup.rst``) shows
+       that the sign is right but far too weak in the dead zone after the 10 us overshoot, where VA and
+       VB differ by under 1 mV, so it does not hold the samples. Listed as ``tests:review2_deadzone_sign``
    * - 2
      - Mux leakage at the row's 1 nA per input moves the bgr500 TC by up to 26 ppm/C, and no bgr500
        bench draws any DC current from VREF or VPTAT

@@ -64,6 +64,8 @@ def main(argv=None) -> int:
                         ("line", "line_mv of the line deck's run log")):
         post = benches.add_parser(name, help=about)
         post.add_argument("--log", help="the deck's ngspice output (default: $SIGNOFF_DIR/run.log)")
+    rise = benches.add_parser("startup", help="fast_us and slow_us of the start-up deck's run log and waveforms")
+    rise.add_argument("--log", help="the deck's ngspice output (default: $SIGNOFF_DIR/run.log)")
     rtc = benches.add_parser("rtc", help="op and tc with the kit's declared resistor TC (a signoff command bench)")
     rtc.add_argument("--limits", default="signoff/bgr500.limits.toml", help="the limits file with the [[corner]] table")
     rtc.add_argument("--op-deck", default="benches/bgr500_op.sp")
@@ -115,8 +117,12 @@ def _size(args) -> int:
           f"and {estimates['tc_ppm']['declared']} ppm/C with the declared resistor TC", file=sys.stderr)
     print(f"gadmo: supply {estimates['iq_ua']['typical']} uA typical, worst {estimates['iq_ua']['worst_simulated']} uA "
           f"as simulated and {estimates['iq_ua']['worst_declared']} uA with the declared TC", file=sys.stderr)
-    print(f"gadmo: start-up charge on VBP {estimates['startup']['charge_pc']} pC, "
-          f"{estimates['startup']['time_us_at_150na']} us at 150 nA", file=sys.stderr)
+    rise = estimates["startup"]
+    print(f"gadmo: start-up charge on VBP {rise['charge_pc']} pC, {rise['time_us_at_150na']} us at 150 nA and "
+          f"{rise['time_us_at_msn_pull']} us at MSN's {rise['msn_pull_ss_cold_na']} nA in the zero state at ss_cold",
+          file=sys.stderr)
+    print(f"gadmo: MSN's running current at most {estimates['iq_ua']['msn_running_worst']} uA, "
+          f"{rise['msn_share_of_mp0_worst']:.3f} of MP0's", file=sys.stderr)
     print(json.dumps(design, indent=1))
     return 0
 
@@ -153,7 +159,7 @@ def _rings(args) -> int:
 
 def _bench(args) -> int:
     """Print the figures of one bench, or say on stderr why the run has none."""
-    from gadmo.benches import BenchError, dc, rtc
+    from gadmo.benches import BenchError, dc, rtc, startup
 
     try:
         if args.bench == "rtc":
@@ -166,7 +172,10 @@ def _bench(args) -> int:
                 log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
             else:
                 raise BenchError("give --log, or set SIGNOFF_DIR to the run folder that holds run.log")
-            values = dc.figures(args.bench, dc.read_log(log))
+            if args.bench == "startup":
+                values = startup.figures(dc.read_log(log), log.parent)
+            else:
+                values = dc.figures(args.bench, dc.read_log(log))
     except BenchError as error:
         print(f"gadmo: bench {args.bench}: {error}", file=sys.stderr)
         return error.code

@@ -11,12 +11,14 @@ PINS = {
     "sky130_fd_pr/nfet_g5v0d10v5.sym": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "sky130_fd_pr/res_xhigh_po_1p41.sym": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
     "sky130_fd_pr/pnp_05v5.sym": {"E": (20, -30), "B": (-20, 0), "C": (20, 30)},
+    "sky130_fd_pr/cap_mim_m3_1.sym": {"c0": (0, -30), "c1": (0, 30)},
 }
 SYMBOLS = {
     "sky130_fd_pr__pfet_g5v0d10v5": "sky130_fd_pr/pfet_g5v0d10v5.sym",
     "sky130_fd_pr__nfet_g5v0d10v5": "sky130_fd_pr/nfet_g5v0d10v5.sym",
     "sky130_fd_pr__res_xhigh_po_1p41": "sky130_fd_pr/res_xhigh_po_1p41.sym",
     "sky130_fd_pr__pnp_05v5_W3p40L3p40": "sky130_fd_pr/pnp_05v5.sym",
+    "sky130_fd_pr__cap_mim_m3_1": "sky130_fd_pr/cap_mim_m3_1.sym",
 }
 PITCH = 140
 
@@ -89,10 +91,21 @@ def _resistor(sheet: Sheet, name: str, units: int, top: str, bottom: str, length
     sheet.newline()
 
 
+def _capacitor(sheet: Sheet, name: str, capacitor: dict):
+    """Draw one MiM capacitor with its plates on the nets that the sizing names."""
+    symbol = SYMBOLS.get(capacitor["device"])
+    if symbol is None:
+        raise SchematicError(f"{name}: gadmo draws no capacitor of kind {capacitor['device']}")
+    sheet.device(symbol, name, {"c0": capacitor["c0"], "c1": capacitor["c1"]},
+                 f"W={capacitor['w_um']:g} L={capacitor['l_um']:g} MF=1 model={capacitor['device'][len('sky130_fd_pr__'):]} "
+                 "spiceprefix=X")
+    sheet.newline()
+
+
 def bgr500(sizing: dict) -> str:
     """Return the xschem schematic of bgr500 for a sizing."""
     try:
-        mos, resistors, pnp = sizing["mos"], sizing["resistors"], sizing["pnp"]
+        mos, resistors, pnp, caps = sizing["mos"], sizing["resistors"], sizing["pnp"], sizing["caps"]
         units, length = resistors["units"], float(resistors["unit_length_um"])
     except (KeyError, TypeError, ValueError) as error:
         raise SchematicError(f"the sizing lacks {error}") from error
@@ -128,9 +141,10 @@ def bgr500(sizing: dict) -> str:
     _mos(sheet, "ML1", mos["ML1"], "ND", "ND", "VSS", "VSS")
     _mos(sheet, "ML2", mos["ML2"], "NO", "ND", "VSS", "VSS")
     _mos(sheet, "MA5", mos["MA5"], "VBP", "NO", "VSS", "VSS")
+    _capacitor(sheet, "CC", caps["CC"])
 
-    # Start-up, first choice
-    _mos(sheet, "MSN", mos["MSN"], "VDD", "VBP", "TAIL", "VSS")
+    # Start-up from VBP to VSS, turned off as the cascode bias wakes
+    _mos(sheet, "MSN", mos["MSN"], "VBP", "VBC", "VSS", "VSS")
 
     # PNP pair, Q1 on A and the Q2 units on E2
     pnp_symbol = SYMBOLS[pnp["device"]]

@@ -50,6 +50,15 @@ def test_every_mos_size_equals_the_sizing(design, netlist):
         assert found[name] == [(device["device"], device["w_um"], device["l_um"], "1")] * device["segments"], name
 
 
+def test_miller_capacitor_equals_the_sizing(design, netlist):
+    capacitors = [words for words in _devices(netlist) if words[3] == "sky130_fd_pr__cap_mim_m3_1"]
+    print(f"capacitors {capacitors}")
+    assert len(capacitors) == len(design["caps"]) == 1
+    words, cc = capacitors[0], design["caps"]["CC"]
+    assert words[:3] == ["XCC", cc["c0"], cc["c1"]]
+    assert words[4:] == [f"W={cc['w_um']:g}", f"L={cc['l_um']:g}", "m=1"]
+
+
 def test_every_resistor_unit_equals_the_sizing(design, netlist):
     resistors = design["resistors"]
     counts = Counter()

@@ -65,13 +65,66 @@ def test_declared_tc_estimate_tilts_the_same_way_as_the_rtc_bench(design):
 # Hand checks
 
 def test_startup_charge_against_a_hand_calculation(design):
-    # Gate area on VBP: three mirror units and MP0, MPT of three 20 um segments, and MSN
-    area = 3 * (3 * 12 * 20) + 3 * 8 * 20 + 3 * 6 * 20 + 0.42 * 20
+    # Gate area on VBP: three mirror units and MP0, MPT of three 20 um segments
+    area = 3 * (3 * 12 * 20) + 3 * 8 * 20 + 3 * 6 * 20
     capacitance = 3.9 * 8.854e-12 / 11.75e-9 * area * 1e-12
+
+    # Miller capacitor of 32 um sides, 2 fF/um2 after the kit grows each side by 0.15 um
+    miller = 2e-15 * 32.15 ** 2
     startup = design["estimates"]["startup"]
-    print(f"hand {capacitance * 1e12:.3f} pF, sizing {startup['vbp_gate_pf']} pF")
+    print(f"hand {capacitance * 1e12:.3f} pF of gate and {miller * 1e12:.3f} pF Miller, sizing "
+          f"{startup['vbp_gate_pf']} and {startup['miller_pf']} pF")
     assert startup["vbp_gate_pf"] == pytest.approx(capacitance * 1e12, rel=1e-3)
-    assert startup["time_us_at_150na"] == pytest.approx(capacitance * 1.0 / 0.15e-6 * 1e6, rel=1e-2)
+    assert startup["miller_pf"] == pytest.approx(miller * 1e12, rel=1e-3)
+    assert startup["charge_pc"] == pytest.approx((capacitance + miller) * 1e12, rel=1e-3)
+    assert startup["time_us_at_150na"] == pytest.approx((capacitance + miller) / 0.15e-6 * 1e6, rel=1e-2)
+    assert startup["time_us_at_msn_pull"] == pytest.approx(
+        (capacitance + miller) / (startup["msn_pull_ss_cold_na"] * 1e-9) * 1e6, rel=1e-2)
+
+
+# Start-up study table
+
+STUDY_HEADER = "connection,corner,vdd,vref_mv,msn_zero_na,msn_dead_na,msn_run_na,mp0_na,fast_us,slow_us\n"
+
+
+def _study(tmp_path, rows):
+    path = tmp_path / "study.csv"
+    path.write_text("# test table\n" + STUDY_HEADER + "".join(rows))
+    return path
+
+
+def test_startup_budget_takes_the_worst_share_in_both_orders(tmp_path):
+    # A large current with a large MP0 current, and a smaller one with a small MP0 current
+    rows = ["vbc,ss_cold,3.0,496,4,1,10,200,300,5\n", "vbc,ff_hot,3.6,493,90,2,40,300,60,5\n"]
+    for ordered in (rows, rows[::-1]):
+        budget = sizing.startup_budget(_study(tmp_path, ordered))
+        print(budget)
+        assert budget["msn_running_worst_na"] == 40
+        assert budget["msn_share_of_mp0_worst"] == pytest.approx(40 / 300)
+        assert budget["msn_pull_ss_cold_na"] == 4
+
+
+def test_startup_budget_refuses_a_share_just_past_a_quarter(tmp_path):
+    path = _study(tmp_path, ["vbc,ss_cold,3.0,496,4,1,50.1,200,300,5\n"])
+    with pytest.raises(sizing.SizingError, match="not below 0.25"):
+        sizing.startup_budget(path)
+    assert sizing.startup_budget(_study(tmp_path, ["vbc,ss_cold,3.0,496,4,1,49.9,200,300,5\n"]))
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([], "no rows of the connection"),
+    (["vbc,ss_cold,3.0,496,4,1,ten,200,300,5\n"], "garbled row"),
+    (["vbc,ss_cold,3.0,496,4,1,10,0,300,5\n"], "MP0 carries no current"),
+    (["vbc,tt,3.3,496,4,1,10,200,300,5\n"], "0 points at ss_cold"),
+])
+def test_broken_startup_table_fails(tmp_path, rows, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.startup_budget(_study(tmp_path, rows))
+
+
+def test_missing_startup_table_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="make startup-study"):
+        sizing.startup_budget(tmp_path / "none.csv")
 
 
 def test_ptat_current_of_the_ideal_core_against_vt_ln_n(design):
@@ -163,11 +216,11 @@ def test_ratio_of_an_odd_square_is_accepted(n):
 
 def test_worst_supply_just_past_the_cap_is_refused():
     # Raise the request until the worst estimate with the declared TC crosses 2.7 uA
-    below = sizing.bgr500(n=8, iq=2.1e-6, r2b_units=88)
-    print(f"2.1 uA gives a worst of {below['estimates']['iq_ua']['worst_declared']} uA")
+    below = sizing.bgr500(n=8, iq=2.09e-6, r2b_units=88)
+    print(f"2.09 uA gives a worst of {below['estimates']['iq_ua']['worst_declared']} uA")
     assert below["estimates"]["iq_ua"]["worst_declared"] <= 2.7
-    with pytest.raises(sizing.SizingError, match="worst supply current"):
-        sizing.bgr500(n=8, iq=2.3e-6, r2b_units=88)
+    with pytest.raises(sizing.SizingError, match="worst supply current of 2.71"):
+        sizing.bgr500(n=8, iq=2.1e-6, r2b_units=88)
 
 
 @pytest.mark.parametrize("text, value", [("2u", 2e-6), ("1.5uA", 1.5e-6), ("2e-6", 2e-6), ("300n", 3e-7)])

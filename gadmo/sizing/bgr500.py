@@ -45,6 +45,13 @@ SHARES = {"mp0": 2 / 3, "tail": 1 / 2, "bias": 1 / 4}
 # Thick-oxide gate capacitance from the kit's g5v0d10v5 models (epsrox 3.9, toxe 11.75 nm)
 COX_F_PER_UM2 = 3.9 * 8.854e-12 / 11.75e-9 * 1e-12
 
+# Miller capacitor across MA5, a first cut that keeps the start-up transients free of the limit cycle
+# that the loop shows without it. The loop study sizes it for phase margin.
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+MIM_F_PER_UM2 = 2e-15
+MIM_GROW_UM = 0.15
+CC_SIDE_UM = 32.0
+
 # Move of VBP by one PMOS threshold (the kit's vth0 near -1.01 V) and the pull the plan guarantees
 VBP_MOVE_V = 1.0
 STARTUP_PULL_A = 0.15e-6
@@ -58,6 +65,13 @@ TEMPS_C = tuple(range(-40, 126, 5))
 SEARCH_TEMPS_C = (-40, -10, 10, 27, 45, 65, 85, 105, 125)
 
 SWEEP_TABLE = Path(__file__).parent / "tables" / "bgr500_r2_sweep.csv"
+STARTUP_TABLE = Path(__file__).parent / "tables" / "bgr500_startup_study.csv"
+
+# Connection of MSN that the schematic draws, as the start-up study names it
+STARTUP_CONNECTION = "vbc"
+
+# Keep MSN's running current below a quarter of MP0's, so that MA5 keeps control of VBP (design review B3)
+MSN_SHARE_OF_MP0_MAX = 0.25
 
 
 class SizingError(ValueError):
@@ -99,8 +113,19 @@ def mos_table() -> dict[str, Mos]:
         "ML2": Mos(NMOS, 4.0, 20.0, 1, "output of the first-stage load"),
         "MA5": Mos(NMOS, 12.0, 20.0, 1, "second stage, sinks the current of MP0"),
         "MNB": Mos(NMOS, 4.0, 20.0, 1, "sink of the cascode bias, a copy of ML1"),
-        "MSN": Mos(NMOS, 0.42, 20.0, 1, "start-up from VDD into the tail, gate on VBP (first choice)"),
+        "MSN": Mos(NMOS, 0.42, 20.0, 4, "start-up from VBP to VSS, gate on VBC"),
     }
+
+
+def cap_table() -> dict[str, dict]:
+    """Return the capacitors of bgr500, keyed by schematic name, with the net on each plate."""
+    return {"CC": {"device": MIM, "w_um": CC_SIDE_UM, "l_um": CC_SIDE_UM, "c0": "NO", "c1": "VBP",
+                   "role": "Miller capacitor across MA5, first cut"}}
+
+
+def mim_farads(w_um: float, l_um: float) -> float:
+    """Return the capacitance of one MiM capacitor as the kit's model computes it."""
+    return MIM_F_PER_UM2 * (w_um + MIM_GROW_UM) * (l_um + MIM_GROW_UM)
 
 
 # Declared resistor temperature coefficients
@@ -237,6 +262,39 @@ def pick_r2(rows: list[dict[str, str]], corners: int = 5) -> tuple[int, dict[int
     return best, complete
 
 
+# Start-up study table
+
+def startup_budget(path: Path | None = None, connection: str = STARTUP_CONNECTION) -> dict[str, float]:
+    """Return MSN's worst running current and share of MP0, and its zero-state pull at ss_cold and 3.0 V."""
+    path = Path(path or STARTUP_TABLE)
+    if not path.is_file():
+        raise SizingError(f"no start-up study table at {path}; run make startup-study")
+    rows = [row for row in csv.DictReader(line for line in path.read_text().splitlines() if not line.startswith("#"))
+            if row.get("connection") == connection]
+    if not rows:
+        raise SizingError(f"the start-up study table {path} has no rows of the connection {connection}")
+
+    # Read every figure as a number
+    try:
+        points = [(row["corner"], float(row["vdd"]), float(row["msn_run_na"]), float(row["mp0_na"]),
+                   float(row["msn_zero_na"])) for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"the start-up study table {path} has a garbled row: {error}") from error
+    if any(mp0 <= 0 for _, _, _, mp0, _ in points):
+        raise SizingError(f"the start-up study table {path} has a point where MP0 carries no current")
+
+    # Take the worst running current and share, and the pull where the core is slowest to start
+    running = max(run for _, _, run, _, _ in points)
+    share = max(run / mp0 for _, _, run, mp0, _ in points)
+    pull = [zero for corner, vdd, _, _, zero in points if corner == "ss_cold" and vdd == 3.0]
+    if len(pull) != 1:
+        raise SizingError(f"the start-up study table {path} holds {len(pull)} points at ss_cold and 3.0 V, not one")
+    if share >= MSN_SHARE_OF_MP0_MAX:
+        raise SizingError(f"MSN's running current reaches {share:.3f} of MP0's in the start-up study, "
+                          f"not below {MSN_SHARE_OF_MP0_MAX}")
+    return {"msn_running_worst_na": running, "msn_share_of_mp0_worst": share, "msn_pull_ss_cold_na": pull[0]}
+
+
 # Sizing
 
 def parse_current(text: str) -> float:
@@ -310,6 +368,7 @@ def bgr500(n: int = 8, iq: float = 2e-6, r2b_units: int | None = None) -> dict:
                       "r2b_formula_units": formula, "r2b_sweep_worst_ppm": {str(k): round(v, 2) for k, v in sorted(sweep_worst.items())}},
         "mos": {name: {"device": mos.device, "w_um": round(mos.w_um, 3), "l_um": mos.l_um, "segments": mos.segments,
                        "role": mos.role} for name, mos in mos_table().items()},
+        "caps": cap_table(),
         "estimates": estimates,
     }
 
@@ -358,10 +417,17 @@ def _estimates(n, units, length, unit_ohms, currents) -> dict:
                 total = share * branch + (leakage_125 if temp == 125 else 0.0)
                 worst[view] = max(worst[view], total)
 
-    # Charge on the VBP gate line
-    on_vbp = ("MPA", "MPB", "MPO", "MP0", "MPT", "MSN")
+    # MSN's running current, a line of the supply budget although it flows inside MP0's current
+    budget = startup_budget()
+    msn_a = budget["msn_running_worst_na"] * 1e-9
+    worst = {view: value + msn_a for view, value in worst.items()}
+
+    # Charge on VBP, the mirror gates and the Miller capacitor with NO held still
+    on_vbp = ("MPA", "MPB", "MPO", "MP0", "MPT")
     gate_f = COX_F_PER_UM2 * sum(mos[name].gate_um2 for name in on_vbp)
-    charge = gate_f * VBP_MOVE_V
+    cc = cap_table()["CC"]
+    miller_f = mim_farads(cc["w_um"], cc["l_um"])
+    charge = (gate_f + miller_f) * VBP_MOVE_V
     return {
         "vref_mv_27c": round(point["vref_v"] * 1e3, 2),
         "branch_ua_27c": round(point["branch_a"] * 1e6, 4),
@@ -369,7 +435,10 @@ def _estimates(n, units, length, unit_ohms, currents) -> dict:
         "iq_ua": {"typical": round(share * point["branch_a"] * 1e6, 4),
                   "worst_simulated": round(worst["simulated"] * 1e6, 4),
                   "worst_declared": round(worst["declared"] * 1e6, 4),
-                  "leakage_125c": round(leakage_125 * 1e6, 4)},
-        "startup": {"vbp_gate_pf": round(gate_f * 1e12, 3), "charge_pc": round(charge * 1e12, 3),
-                    "time_us_at_150na": round(charge / STARTUP_PULL_A * 1e6, 1)},
+                  "leakage_125c": round(leakage_125 * 1e6, 4), "msn_running_worst": round(msn_a * 1e6, 4)},
+        "startup": {"vbp_gate_pf": round(gate_f * 1e12, 3), "miller_pf": round(miller_f * 1e12, 3),
+                    "charge_pc": round(charge * 1e12, 3), "time_us_at_150na": round(charge / STARTUP_PULL_A * 1e6, 1),
+                    "msn_pull_ss_cold_na": round(budget["msn_pull_ss_cold_na"], 3),
+                    "time_us_at_msn_pull": round(charge / (budget["msn_pull_ss_cold_na"] * 1e-9) * 1e6, 1),
+                    "msn_share_of_mp0_worst": round(budget["msn_share_of_mp0_worst"], 4)},
     }

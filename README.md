@@ -76,8 +76,9 @@ You size the block and draw its schematic with these commands.
 | `make schematic-bgr500` | draws `xschem/bgr500.sch` from the sizing JSON | by hand after a sizing change, then commit the schematic |
 | `make probe-tables` | measures one resistor unit against length and one PNP's VEB against current and temperature, into `gadmo/sizing/tables/` | by hand, then commit the tables |
 | `make sweep-tables` | sweeps the R2B count of the schematic at all five corners through the tc and rtc benches, into `gadmo/sizing/tables/bgr500_r2_sweep.csv` | by hand after a change of unit length or design, then commit the table |
+| `make startup-study` | measures MSN's current in the zero state, the dead zone and running, and both start-up figures, for each studied connection at all five corners and both supply ends, then the mismatch start-up rows at ss_cold, into `gadmo/sizing/tables/bgr500_startup_*.csv` | by hand after a change of the core or of MSN, then commit the tables |
 
-The sizing refuses an N that the PNP array cannot place as a common centroid (N + 1 must be an odd square), a request whose worst supply-current estimate exceeds 2.7 uA, and a sweep table made for another unit length. `tests/test_schematics.py` fails when the committed schematic is not the one the sizing draws, and holds every device size of its netlist equal to the sizing.
+The sizing refuses an N that the PNP array cannot place as a common centroid (N + 1 must be an odd square), a request whose worst supply-current estimate exceeds 2.7 uA, a sweep table made for another unit length, and a start-up study in which MSN's running current reaches a quarter of MP0's. `tests/test_schematics.py` fails when the committed schematic is not the one the sizing draws, and holds every device size of its netlist equal to the sizing.
 
 ## bgr500 benches
 
@@ -87,6 +88,9 @@ The sizing refuses an N that the PNP array cannot place as a common centroid (N 
 | tc | `benches/bgr500_tc.sp` (ten temperatures from 125 to -40 C), then `gadmo bench tc` | `tc_ppm` by the box method, `vref27_mv` |
 | line | `benches/bgr500_line.sp` (3.0 to 3.6 V in 0.1 V steps), then `gadmo bench line` | `line_mv`, the greatest minus the least VREF |
 | rtc | `gadmo bench rtc` | `iq_ua`, and `tc_ppm` at each corner's own temperature and supply |
+| startup | `benches/bgr500_startup.sp` (VDD ramps over 10 us, then over 1 ms, from all nodes at 0 V), then `gadmo bench startup` | `fast_us`, `slow_us` |
+
+The start-up figure is the time from the end of the ramp to the last entry of VREF into the 1% band around its value 300 us later. It is 0 when VREF is inside the band at the end of the ramp, and 300 us when VREF at the end of the window lies outside 450 to 550 mV, so a core that never started fails the row. The deck writes VREF of both transients with `wrdata`, and `gadmo bench startup` reads them. A waveform that is missing, garbled or ends before the window does fails the run. `doc/bgr500_startup.rst` is the start-up study, and `make startup-study` runs it again outside CI.
 
 ngspice drops the temperature coefficients that the kit declares for the xhigh_po body. The rtc bench reads them from the kit at run time and lengthens every unit by 1 + tc1 dT + tc2 dT^2 at each temperature. A run whose VREF lies outside 0.4 to 0.6 V at any point is void and prints no figure, so a dead core never passes a row.
 
