@@ -33,7 +33,8 @@ VREF of both transients with ``wrdata``, and ``gadmo bench startup`` prints the 
 The figure is 0 when VREF is already inside the band at the end of the ramp. When VREF at the end
 of the window lies outside 450 to 550 mV the core has not started, and the figure is the window
 length, 300 us, so a dead core fails the 100 us rows instead of reading 0 (design review R1). One
-sample run of both ramps takes about 16 s on one core.
+run of both ramps takes about 16 s on one core (a ``signoff sim`` of the bench at ss_cold, 51 runs in
+13 min 51 s of CPU time).
 
 ``tests/test_startup.py`` holds the figure to generated waveforms (``tests/cases/startup/``): settled
 before the ramp ends gives 0, settled 50 us after it gives 50 us, never started gives 300 us, and an
@@ -291,8 +292,8 @@ Choice
 The 10 us rows are met by no connection of a single device, and the 1 ms rows by every one, so the
 mismatch rows give no margin to choose by. The vbc connection is chosen because it is the only one
 studied that pulls on VBP while keeping its running current below a quarter of MP0's, because it is
-the only one that starts the fast ramp at ff_hot and sf_hot at 3.6 V, and because it is the one
-whose removal the 10 us row can see. MSN is four series segments of W/L = 0.42/20 um, the narrowest
+the only one that meets 100 us on the fast ramp anywhere (ff_hot and sf_hot at 3.6 V), and because
+its removal moves a 10 us figure across the limit. MSN is four series segments of W/L = 0.42/20 um, the narrowest
 and longest that the kit bins, so that its pull at 3.6 V stays well inside MP0's current.
 
 Three recorded attempts
@@ -333,6 +334,8 @@ The chosen MSN outside the study
 The study runs each corner at its own temperature only. Two effects of the chosen MSN show up at
 other points of the rows, in ``signoff run signoff/bgr500.toml`` of this commit.
 
+- ``startup_10us`` is met at ff_hot and at the fs_cold corner moved to 125 C (56.9 and 71.6 us),
+  reads 157.7 us at the tt corner moved to 125 C, and 298.5 or 300 us at the other 12 points.
 - The line row at 125 C reads 0.07 to 0.40 mV (worst at the fs_cold corner moved to 125 C and
   3.6 V), where the tail connection gave a few uV. MSN's running current grows with the supply at
   125 C and takes a share of MA5's current. The row allows 3 mV.

@@ -116,6 +116,7 @@ def test_startup_budget_refuses_a_share_just_past_a_quarter(tmp_path):
     (["vbc,ss_cold,3.0,496,4,1,ten,200,300,5\n"], "garbled row"),
     (["vbc,ss_cold,3.0,496,4,1,10,0,300,5\n"], "MP0 carries no current"),
     (["vbc,tt,3.3,496,4,1,10,200,300,5\n"], "0 points at ss_cold"),
+    (["vbc,ss_cold,3.0,496,0,1,10,200,300,5\n"], "no pull in the zero state"),
 ])
 def test_broken_startup_table_fails(tmp_path, rows, message):
     with pytest.raises(sizing.SizingError, match=message):

@@ -289,6 +289,8 @@ def startup_budget(path: Path | None = None, connection: str = STARTUP_CONNECTIO
     pull = [zero for corner, vdd, _, _, zero in points if corner == "ss_cold" and vdd == 3.0]
     if len(pull) != 1:
         raise SizingError(f"the start-up study table {path} holds {len(pull)} points at ss_cold and 3.0 V, not one")
+    if pull[0] <= 0:
+        raise SizingError(f"the start-up study table {path} gives MSN no pull in the zero state at ss_cold and 3.0 V")
     if share >= MSN_SHARE_OF_MP0_MAX:
         raise SizingError(f"MSN's running current reaches {share:.3f} of MP0's in the start-up study, "
                           f"not below {MSN_SHARE_OF_MP0_MAX}")
