@@ -103,11 +103,11 @@ def test_empty_waveform_fails(tmp_path):
 
 # The post step on a run folder
 
-def _run_folder(tmp_path, fast="settled_50us_after.txt", slow=None, log=None):
-    """A run folder as the deck leaves it, with the slow waveform stretched from a fast case."""
-    (tmp_path / "startup_fast.txt").write_text((CASES / fast).read_text())
-    slow_text = "".join(f"{t * 1e-6:.6e} {0.0 if t < 1000 else 0.5}\n" for t in range(0, 1301))
-    (tmp_path / "startup_slow.txt").write_text(slow or slow_text)
+def _run_folder(tmp_path, log=None):
+    """A run folder as the deck leaves it: 50 us on the fast ramp, and settled at the end of the slow one."""
+    (tmp_path / "startup_fast.txt").write_text((CASES / "settled_50us_after.txt").read_text())
+    slow = "".join(f"{t * 1e-6:.6e} {0.0 if t < 1000 else 0.5}\n" for t in range(0, 1301))
+    (tmp_path / "startup_slow.txt").write_text(slow)
     (tmp_path / "run.log").write_text(log if log is not None else
                                       "startup_run fast 10e-6 300e-6\nstartup_run slow 1e-3 300e-6\n")
     return tmp_path

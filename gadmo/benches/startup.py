@@ -129,7 +129,7 @@ def read_markers(text: str) -> dict[str, tuple[float, float]]:
 
 
 def figures(text: str, folder: Path) -> dict[str, float]:
-    """fast_us and slow_us of one run, from its log and the two waveforms in its folder."""
+    """fast_us, slow_us and VREF at the end of each window, from a run's log and the waveforms in its folder."""
     if errors := dc.ngspice_errors(text):
         raise BenchError(f"startup: ngspice reported an error: {errors[0]}")
     markers = read_markers(text)
