@@ -64,7 +64,7 @@ def main(argv=None) -> int:
                         ("line", "line_mv of the line deck's run log")):
         post = benches.add_parser(name, help=about)
         post.add_argument("--log", help="the deck's ngspice output (default: $SIGNOFF_DIR/run.log)")
-    rise = benches.add_parser("startup", help="fast_us and slow_us of the start-up deck's run log and waveforms")
+    rise = benches.add_parser("startup", help="fast_us, slow_us and the final VREF of the start-up deck's run log and waveforms")
     rise.add_argument("--log", help="the deck's ngspice output (default: $SIGNOFF_DIR/run.log)")
     rtc = benches.add_parser("rtc", help="op and tc with the kit's declared resistor TC (a signoff command bench)")
     rtc.add_argument("--limits", default="signoff/bgr500.limits.toml", help="the limits file with the [[corner]] table")

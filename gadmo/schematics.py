@@ -93,9 +93,9 @@ def _resistor(sheet: Sheet, name: str, units: int, top: str, bottom: str, length
 
 def _capacitor(sheet: Sheet, name: str, capacitor: dict):
     """Draw one MiM capacitor with its plates on the nets that the sizing names."""
-    symbol = SYMBOLS.get(capacitor["device"])
-    if symbol is None:
-        raise SchematicError(f"{name}: gadmo draws no capacitor of kind {capacitor['device']}")
+    if capacitor.get("device") != "sky130_fd_pr__cap_mim_m3_1":
+        raise SchematicError(f"{name}: gadmo draws capacitors as cap_mim_m3_1, not {capacitor.get('device')}")
+    symbol = SYMBOLS[capacitor["device"]]
     sheet.device(symbol, name, {"c0": capacitor["c0"], "c1": capacitor["c1"]},
                  f"W={capacitor['w_um']:g} L={capacitor['l_um']:g} MF=1 model={capacitor['device'][len('sky130_fd_pr__'):]} "
                  "spiceprefix=X")
@@ -105,7 +105,7 @@ def _capacitor(sheet: Sheet, name: str, capacitor: dict):
 def bgr500(sizing: dict) -> str:
     """Return the xschem schematic of bgr500 for a sizing."""
     try:
-        mos, resistors, pnp, caps = sizing["mos"], sizing["resistors"], sizing["pnp"], sizing["caps"]
+        mos, resistors, pnp, cc = sizing["mos"], sizing["resistors"], sizing["pnp"], sizing["caps"]["CC"]
         units, length = resistors["units"], float(resistors["unit_length_um"])
     except (KeyError, TypeError, ValueError) as error:
         raise SchematicError(f"the sizing lacks {error}") from error
@@ -141,7 +141,7 @@ def bgr500(sizing: dict) -> str:
     _mos(sheet, "ML1", mos["ML1"], "ND", "ND", "VSS", "VSS")
     _mos(sheet, "ML2", mos["ML2"], "NO", "ND", "VSS", "VSS")
     _mos(sheet, "MA5", mos["MA5"], "VBP", "NO", "VSS", "VSS")
-    _capacitor(sheet, "CC", caps["CC"])
+    _capacitor(sheet, "CC", cc)
 
     # Start-up from VBP to VSS, turned off as the cascode bias wakes
     _mos(sheet, "MSN", mos["MSN"], "VBP", "VBC", "VSS", "VSS")

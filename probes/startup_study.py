@@ -165,7 +165,7 @@ def _nano(value: float) -> float:
 
 def samples(connection: str, netlist: Path) -> dict:
     """The mismatch start-up rows of one connection, from signoff sim at ss_cold."""
-    print(f"study: 50 mismatch samples of {connection} at ss_cold", flush=True)
+    print(f"study: 50 mismatch samples of {connection} ({CONNECTIONS[connection][0]}) at ss_cold", flush=True)
     subprocess.run(["signoff", "sim", "signoff/bgr500.toml", "startup", "--corner", "ss_cold", "--schematic",
                     "-D", f"bgr500_netlist={netlist.relative_to(ROOT)}"], cwd=ROOT, check=False,
                    capture_output=True, text=True)

@@ -97,6 +97,16 @@ def test_sizing_without_resistors_fails(design):
         schematics.bgr500(broken)
 
 
+def test_sizing_with_a_capacitor_of_another_kind_fails(design):
+    broken = copy.deepcopy(design)
+    broken["caps"]["CC"]["device"] = "sky130_fd_pr__nfet_g5v0d10v5"
+    with pytest.raises(schematics.SchematicError, match="cap_mim_m3_1, not sky130_fd_pr__nfet"):
+        schematics.bgr500(broken)
+    del broken["caps"]["CC"]
+    with pytest.raises(schematics.SchematicError, match="lacks 'CC'"):
+        schematics.bgr500(broken)
+
+
 def test_sizing_with_no_segments_fails(design):
     broken = copy.deepcopy(design)
     broken["mos"]["MPA"]["segments"] = 0
