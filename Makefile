@@ -83,3 +83,18 @@ schematic-bgr500: sizing
 # Start-up study of the MSN connections at every corner, outside CI: run by hand and commit the tables
 startup-study: build
 	$(PYTHON) probes/startup_study.py
+
+# Mismatch sensitivity and Monte Carlo tables of the bgr500 schematic, outside CI: run by hand and commit the tables
+.PHONY: mismatch-tables
+mismatch-tables: build
+	$(PYTHON) probes/mismatch_tables.py
+
+# Compensation study of the bgr500 schematic, outside CI: run by hand and commit the report
+.PHONY: loop-study
+loop-study: build
+	$(PYTHON) probes/loop_study.py
+
+# Nodesets of the bgr500 decks from the op at tt, outside CI: run by hand after a change of the schematic
+.PHONY: nodeset
+nodeset: build
+	$(PYTHON) probes/nodeset.py

@@ -8,6 +8,39 @@ made it. The study tables are ``gadmo/sizing/tables/bgr500_startup_study.csv`` a
 ``bgr500_startup_samples.csv``, written by ``make startup-study`` (``probes/startup_study.py``) on
 the schematic of this commit.
 
+The resized schematic
+---------------------
+
+The study below was run on the schematic of commit a63e661, with three 12/20 mirror segments, a 40/8
+input pair and a 2.07 pF CC. The matching and loop work then resized the matched devices and set CC
+to 9.29 pF (``doc/bgr500_matching.rst``). The study was not run again, so its MSN currents and
+connection figures are those of the earlier schematic, and the sizing still reads them. The start-up
+rows of the resized schematic, from ``signoff run signoff/bgr500.toml`` on the schematic, are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Resized schematic
+     - Schematic of this study
+   * - ``startup_1ms``
+     - met at all 15 points, 18.7 to 51.6 us
+     - met at all 15 points, worst 8.77 us
+   * - ``startup_1ms_mc``
+     - met by all 50 samples, 20.9 to 21.7 us
+     - met by all 50 samples, worst 5.21 us
+   * - ``startup_10us``
+     - met only at sf_hot and -40 C (88.3 us). The core starts at 9 of the 15 points and stays dead
+       at tt, ff_hot and fs_cold at -40 and 27 C
+     - met only at ff_hot and fs_cold at 125 C. The core stays dead at 11 of the 15 points
+   * - ``startup_10us_mc``
+     - every sample starts, after 198 to 256 us
+     - no sample starts (300 us)
+
+At ss_cold and -40 C VREF still overshoots, to 1.56 V at 39 us, and falls back to 0.17 V at 88 us.
+It then climbs out of the dead zone, where it stayed before, and enters the band 223 us after the
+ramp (the same signoff run, ``startup_fast.txt`` of that point).
+
 The start-up bench
 ------------------
 

@@ -42,11 +42,20 @@ First review
    * - R4
      - The mismatch budget is about twice too optimistic
      - The sizing code's sigma against a 50-sample Monte Carlo of the schematic, and ``vref_sigma``
-     - Open, mismatch and loop issue
+     - Covered. ``make mismatch-tables`` steps every matched device of the schematic at all five
+       corners, and the sizing computes the sigma from those sensitivities and the kit's matching.
+       ``tests/test_matching.py`` holds the estimate at tt within 25% of the 50-sample Monte Carlo of
+       the same netlist. The resize to six 6/20 mirror segments, a 100/20 input pair and six 4/20 load
+       segments brings ``vref_sigma/schematic`` from 7.1 to 7.4 mV to under 4 mV at every corner
+       (``doc/bgr500_matching.rst``)
    * - R5
      - The Miller capacitor leaves too little phase margin
      - The loop bench at all five corners and the stretch row ``loop_pm``
-     - Open, mismatch and loop issue
+     - Covered. The broken-loop AC run on the schematic (``make loop-study``) sized CC at 68 x 68 um
+       (9.29 pF) for 60.4 degrees at ss_cold and 65.6 at ff_hot. The signed-off ``loop`` bench reads
+       the margin through the VBP port at every corner, ``tests/test_openloop.py`` holds it within
+       10 degrees of the broken-loop run at ss_cold, and CC's charge is in the sizing's start-up
+       estimate
    * - R6
      - ngspice drops the declared resistor TC
      - The ``rtc`` bench of ``signoff/bgr500.toml``, which gives every xhigh_po body the coefficients
@@ -75,7 +84,9 @@ First review
    * - B1
      - Narrow resistor units alone exceed the sigma row
      - The sizing code's resistor share of sigma against a resistor-only Monte Carlo
-     - Open, mismatch and loop issue
+     - Covered. The 1.41 um units give 1.02 mV of resistor share at tt in the sizing's estimate
+       against 1.17 mV from 50 samples with only the resistor bodies' mismatch drawn (``make
+       mismatch-tables``), and ``tests/test_matching.py`` holds them within 25%
    * - B2
      - Unit counts are too coarse for the TC box
      - R1 has 8 units. The sizing study (``doc/bgr500_sizing.rst``) gives the box against the R2 count

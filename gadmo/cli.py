@@ -56,7 +56,7 @@ def main(argv=None) -> int:
                        help="leave the verdict to the caller: exit 0 once the figures are printed")
     rings.add_argument("--run", help="run folder for Magic (default: build/run/rings-CELL)")
 
-    # gadmo bench op|tc|line|rtc
+    # gadmo bench op|tc|line|startup|psrr|noise|rtc
     bench = commands.add_parser("bench", help="figures of a bgr500 bench, for signoff")
     benches = bench.add_subparsers(dest="bench", required=True)
     for name, about in (("op", "vref_mv and iq_ua of the op deck's run log"),
@@ -66,6 +66,12 @@ def main(argv=None) -> int:
         post.add_argument("--log", help="the deck's ngspice output (default: $SIGNOFF_DIR/run.log)")
     rise = benches.add_parser("startup", help="fast_us, slow_us and the final VREF of the start-up deck's run log and waveforms")
     rise.add_argument("--log", help="the deck's ngspice output (default: $SIGNOFF_DIR/run.log)")
+    margin = benches.add_parser("loop", help="pm_deg, ugf_hz, zeta and ring_ratio of the loop deck's run log and waveform")
+    margin.add_argument("--log", help="the deck's ngspice output (default: $SIGNOFF_DIR/run.log)")
+    for name, about in (("psrr", "psrr_1k_db, and the rejection at 100 Hz and 10 kHz, of the psrr deck's run log and response"),
+                        ("noise", "vn_uvrms from 0.1 to 10 Hz of the noise deck's run log, spectrum and device totals")):
+        post = benches.add_parser(name, help=about)
+        post.add_argument("--log", help="the deck's ngspice output (default: $SIGNOFF_DIR/run.log)")
     rtc = benches.add_parser("rtc", help="op and tc with the kit's declared resistor TC (a signoff command bench)")
     rtc.add_argument("--limits", default="signoff/bgr500.limits.toml", help="the limits file with the [[corner]] table")
     rtc.add_argument("--op-deck", default="benches/bgr500_op.sp")
@@ -123,6 +129,10 @@ def _size(args) -> int:
           file=sys.stderr)
     print(f"gadmo: MSN's running current at most {estimates['iq_ua']['msn_running_worst']} uA, "
           f"{rise['msn_share_of_mp0_worst']:.3f} of MP0's", file=sys.stderr)
+    sigma = estimates["vref_sigma_mv"]
+    largest = max(sigma["groups_tt"], key=sigma["groups_tt"].get)
+    print(f"gadmo: VREF mismatch sigma at most {sigma['worst']} mV ({max(sigma['by_corner'], key=sigma['by_corner'].get)}), "
+          f"largest group at tt {largest} with {sigma['groups_tt'][largest]} mV", file=sys.stderr)
     print(json.dumps(design, indent=1))
     return 0
 
@@ -159,7 +169,7 @@ def _rings(args) -> int:
 
 def _bench(args) -> int:
     """Print the figures of one bench, or say on stderr why the run has none."""
-    from gadmo.benches import BenchError, dc, rtc, startup
+    from gadmo.benches import BenchError, ac, dc, rtc, startup
 
     try:
         if args.bench == "rtc":
@@ -174,6 +184,14 @@ def _bench(args) -> int:
                 raise BenchError("give --log, or set SIGNOFF_DIR to the run folder that holds run.log")
             if args.bench == "startup":
                 values = startup.figures(dc.read_log(log), log.parent)
+            elif args.bench == "loop":
+                from gadmo.benches import loop
+
+                values = loop.figures(dc.read_log(log), log.parent)
+            elif args.bench in ac.FIGURES:
+                values = ac.figures(args.bench, dc.read_log(log), log.parent)
+                if args.bench == "noise":
+                    _noise_note(log.parent)
             else:
                 values = dc.figures(args.bench, dc.read_log(log))
     except BenchError as error:
@@ -181,3 +199,12 @@ def _bench(args) -> int:
         return error.code
     print(dc.format_figures(values), flush=True)
     return 0
+
+
+def _noise_note(folder: Path):
+    """Say on stderr which devices give the most output noise."""
+    from gadmo.benches import ac
+
+    shares = ac.largest_contributions(ac.read_totals(folder / ac.NOISE_TOTALS_FILE))
+    print("gadmo: bench noise: largest shares of the output noise power: "
+          + ", ".join(f"{device} {100 * share:.1f}%" for device, share in shares), file=sys.stderr)

@@ -58,13 +58,18 @@ def ngspice_errors(text: str) -> list[str]:
     return [line.strip()[:200] for line in text.splitlines() if NGSPICE_ERROR.search(line)]
 
 
+def operating_point(text: str, bench: str, marker: str) -> Point:
+    """The one marked operating point of a log, once it is alive and draws current from the supply."""
+    found = _points(text, marker, keyed=False)
+    if len(found) != 1:
+        raise BenchError(f"{bench}: expected one {marker} line, found {len(found)}")
+    return _checked(found)[0]
+
+
 def op_figures(text: str) -> dict[str, float]:
     """vref_mv and iq_ua of the op deck's log."""
     # Take the one operating point
-    found = _points(text, "op_point", keyed=False)
-    if len(found) != 1:
-        raise BenchError(f"op: expected one op_point line, found {len(found)}")
-    point = _checked(found)[0]
+    point = operating_point(text, "op", "op_point")
 
     # Negate i(vdd) for iq, since i(vdd) is negative while the source delivers current.
     return {"vref_mv": 1e3 * point.vref, "iq_ua": -1e6 * point.idd}

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import csv
+import hashlib
 import math
 import re
 from dataclasses import dataclass
@@ -32,12 +33,20 @@ R1_UNITS = 8
 # Make R2A about 3% longer than R2B so that the dead zone has a sign that lifts VA above VB (design review S1)
 IMBALANCE = 0.03
 
-# Mirror unit, three series segments because the models are binned only up to L = 20 um
+# Mirror unit as series segments, because the models are binned only up to L = 20 um. Six narrow
+# segments halve the current mismatch of three 12/20 segments at the same gate area (matching study)
 PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
-UNIT_W_UM = 12.0
+UNIT_W_UM = 6.0
 UNIT_L_UM = 20.0
-SEGMENTS = 3
+SEGMENTS = 6
+CASCODE_W_UM = 12.0
+
+# Input pair and first-stage load, sized for the offset share of the VREF sigma budget
+PAIR_W_UM = 100.0
+PAIR_L_UM = 20.0
+LOAD_W_UM = 4.0
+LOAD_SEGMENTS = 6
 
 # Currents of the other PMOS copies, as shares of one branch current
 SHARES = {"mp0": 2 / 3, "tail": 1 / 2, "bias": 1 / 4}
@@ -45,12 +54,13 @@ SHARES = {"mp0": 2 / 3, "tail": 1 / 2, "bias": 1 / 4}
 # Thick-oxide gate capacitance from the kit's g5v0d10v5 models (epsrox 3.9, toxe 11.75 nm)
 COX_F_PER_UM2 = 3.9 * 8.854e-12 / 11.75e-9 * 1e-12
 
-# Miller capacitor across MA5, a first cut that keeps the start-up transients free of the limit cycle
-# that the loop shows without it. The loop study sizes it for phase margin.
+# Miller capacitor across MA5, sized by the broken-loop AC run for 60 degrees at ss_cold and ff_hot
+# (doc/bgr500_matching.rst). A nulling resistor in series with a smaller one is left out, because its
+# start-up and its spread with the resistor corner were not run.
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 MIM_F_PER_UM2 = 2e-15
 MIM_GROW_UM = 0.15
-CC_SIDE_UM = 32.0
+CC_SIDE_UM = 68.0
 
 # Move of VBP by one PMOS threshold (the kit's vth0 near -1.01 V) and the pull the plan guarantees
 VBP_MOVE_V = 1.0
@@ -103,16 +113,16 @@ def mos_table() -> dict[str, Mos]:
         "MP0": Mos(w_um=UNIT_W_UM * SHARES["mp0"], role="diode that sets VBP, load of the second stage", **unit),
         "MPT": Mos(w_um=UNIT_W_UM * SHARES["tail"], role="first-stage tail", **unit),
         "MPBA": Mos(w_um=UNIT_W_UM * SHARES["bias"], role="upper diode of the cascode bias", **unit),
-        "MPBC": Mos(PMOS, UNIT_W_UM, UNIT_L_UM, 1, "lower diode of the cascode bias, sets VBC"),
-        "MCA": Mos(PMOS, UNIT_W_UM, UNIT_L_UM, 1, "cascode of MPA"),
-        "MCB": Mos(PMOS, UNIT_W_UM, UNIT_L_UM, 1, "cascode of MPB"),
-        "MCO": Mos(PMOS, UNIT_W_UM, UNIT_L_UM, 1, "cascode of MPO"),
-        "MI1": Mos(PMOS, 40.0, 8.0, 1, "input device on node A"),
-        "MI2": Mos(PMOS, 40.0, 8.0, 1, "input device on node B"),
-        "ML1": Mos(NMOS, 4.0, 20.0, 1, "diode of the first-stage load"),
-        "ML2": Mos(NMOS, 4.0, 20.0, 1, "output of the first-stage load"),
+        "MPBC": Mos(PMOS, CASCODE_W_UM, UNIT_L_UM, 1, "lower diode of the cascode bias, sets VBC"),
+        "MCA": Mos(PMOS, CASCODE_W_UM, UNIT_L_UM, 1, "cascode of MPA"),
+        "MCB": Mos(PMOS, CASCODE_W_UM, UNIT_L_UM, 1, "cascode of MPB"),
+        "MCO": Mos(PMOS, CASCODE_W_UM, UNIT_L_UM, 1, "cascode of MPO"),
+        "MI1": Mos(PMOS, PAIR_W_UM, PAIR_L_UM, 1, "input device on node A"),
+        "MI2": Mos(PMOS, PAIR_W_UM, PAIR_L_UM, 1, "input device on node B"),
+        "ML1": Mos(NMOS, LOAD_W_UM, UNIT_L_UM, LOAD_SEGMENTS, "diode of the first-stage load"),
+        "ML2": Mos(NMOS, LOAD_W_UM, UNIT_L_UM, LOAD_SEGMENTS, "output of the first-stage load"),
         "MA5": Mos(NMOS, 12.0, 20.0, 1, "second stage, sinks the current of MP0"),
-        "MNB": Mos(NMOS, 4.0, 20.0, 1, "sink of the cascode bias, a copy of ML1"),
+        "MNB": Mos(NMOS, LOAD_W_UM, UNIT_L_UM, LOAD_SEGMENTS, "sink of the cascode bias, a copy of ML1"),
         "MSN": Mos(NMOS, 0.42, 20.0, 4, "start-up from VBP to VSS, gate on VBC"),
     }
 
@@ -120,7 +130,7 @@ def mos_table() -> dict[str, Mos]:
 def cap_table() -> dict[str, dict]:
     """Return the capacitors of bgr500, keyed by schematic name, with the net on each plate."""
     return {"CC": {"device": MIM, "w_um": CC_SIDE_UM, "l_um": CC_SIDE_UM, "c0": "NO", "c1": "VBP",
-                   "role": "Miller capacitor across MA5, first cut"}}
+                   "role": "Miller capacitor across MA5"}}
 
 
 def mim_farads(w_um: float, l_um: float) -> float:
@@ -297,6 +307,287 @@ def startup_budget(path: Path | None = None, connection: str = STARTUP_CONNECTIO
     return {"msn_running_worst_na": running, "msn_share_of_mp0_worst": share, "msn_pull_ss_cold_na": pull[0]}
 
 
+# Mismatch of VREF from the sensitivity table
+
+SENSITIVITY_TABLE = Path(__file__).parent / "tables" / "bgr500_sensitivity.csv"
+MONTE_CARLO_TABLE = Path(__file__).parent / "tables" / "bgr500_mismatch_mc.csv"
+RESISTOR_MONTE_CARLO_TABLE = Path(__file__).parent / "tables" / "bgr500_mismatch_mc_resistors.csv"
+
+# Refuse a design over the plan's design target under the 4 mV row (gadmo architecture, section Budgets)
+SIGMA_TARGET_MV = 3.0
+
+SENSITIVITY_COLUMNS = ("corner", "instance", "kind", "device", "w_um", "l_um", "units", "sensitivity",
+                       "sensitivity_unit", "parameter_sigma", "parameter_unit", "contribution_mv")
+MONTE_CARLO_COLUMNS = ("corner", "sample", "seed", "status", "vref_mv", "note")
+DIGEST_LINE = re.compile(r"^# netlist sha256 ([0-9a-f]{64})$")
+
+# Units of each kind of row, the sensitivity of VREF first and then the sigma of the drawn parameter
+KINDS = {"mos": ("mV/mV", "mV"), "resistor": ("mV/%", "%"), "pnp_is": ("mV/%", "%"), "pnp_bf": ("mV/%", "%")}
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+XHIGH_PO = re.compile(r"(sky130_fd_pr__res_xhigh_po)_(\d+)p(\d+)")
+
+# Groups of the contributions, by the schematic name of the device
+GROUPS = {"MPB": "B mirror", "MPA": "A mirror", "MPO": "output mirror", "MI1": "input pair", "MI2": "input pair",
+          "ML1": "load", "ML2": "load"}
+PNP_GROUP = "Q1 against Q2"
+
+# Kit files of the combined continuous models that signoff's headers include
+KIT_GLOBAL = "models_global.spice"
+KIT_BJT = "models_bjt.spice"
+
+
+def netlist_digest(path: Path) -> str:
+    """Return the sha256 of a netlist without its first line, which carries an absolute path."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no netlist at {path}; run make build")
+    return hashlib.sha256(path.read_bytes().split(b"\n", 1)[-1]).hexdigest()
+
+
+def table_digest(path: Path, lines: list[str] | None = None) -> str:
+    """Return the netlist digest that a mismatch table names in its comment lines."""
+    path = Path(path)
+    if lines is None:
+        if not path.is_file():
+            raise SizingError(f"no mismatch table at {path}; run make mismatch-tables")
+        lines = path.read_text().splitlines()
+    found = [match[1] for line in lines if (match := DIGEST_LINE.match(line.strip()))]
+    if len(found) != 1:
+        raise SizingError(f"the mismatch table {path} holds {len(found)} '# netlist sha256' lines, not one; "
+                          "run make mismatch-tables")
+    return found[0]
+
+
+def _kit_number(text: str, name: str, path: Path) -> float:
+    """Return one parameter that a kit file declares once as a plain positive number."""
+    found = re.findall(rf"(?im)^[ \t]*\+?[ \t]*{re.escape(name)}[ \t]*=[ \t]*([^\s;]+)", text)
+    if len(found) != 1:
+        raise SizingError(f"the kit file {path} declares {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise SizingError(f"the kit file {path} gives {name} = {found[0]!r}, not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise SizingError(f"the kit file {path} gives {name} = {found[0]!r}, not a positive number")
+    return value
+
+
+def kit_mismatch(folder: Path | None = None) -> dict[str, dict[str, float]]:
+    """Return the kit's mismatch coefficients of the bgr500 devices, keyed by kind and device.
+
+    For a MOS device the coefficient of its delvto (V um), for a resistor that of its body (um), and for
+    the PNP the relative sigma of is and bf of one unit.
+    """
+    if folder is None:
+        try:
+            folder = rtc.kit_models().parent
+        except BenchError as error:
+            raise SizingError(str(error)) from error
+    folder = Path(folder)
+    texts = {}
+    for name in (KIT_GLOBAL, KIT_BJT):
+        if not (folder / name).is_file():
+            raise SizingError(f"no kit file {folder / name}")
+        texts[name] = re.sub(r"\n[ \t]*\+", "\n+", (folder / name).read_text(errors="replace"))
+    global_path = folder / KIT_GLOBAL
+
+    # Read the MOS and resistor coefficients
+    kit = {"mos": {device: _kit_number(texts[KIT_GLOBAL], f"sw_mm_vth0_{device}", global_path)
+                   for device in (PMOS, NMOS)},
+           "resistor": {"sky130_fd_pr__res_xhigh_po": _kit_number(texts[KIT_GLOBAL], "sw_mm_sky130_fd_pr__res_xhigh_po",
+                                                                  global_path)}}
+
+    # Read the PNP terms as the subcircuit writes them, a factor times a global coefficient
+    body = re.search(rf"(?ims)^[ \t]*\.subckt[ \t]+{PNP}[ \t](.*?)^[ \t]*\.ends\b", texts[KIT_BJT])
+    if body is None:
+        raise SizingError(f"the kit file {folder / KIT_BJT} holds no .subckt {PNP}")
+    for parameter in ("is", "bf"):
+        term = re.search(rf"(?im)^\+?[ \t]*mm_{parameter}[ \t]*=[ \t]*\{{([-+.0-9eE]+)\*(sw_mm_\w+)\*mismatch_factor"
+                         rf"\*MC_MM_SWITCH\*AGAUSS\(0,1\.0,1\)/sqrt\(mult\)\}}", body[1])
+        if term is None:
+            raise SizingError(f"the kit's .subckt {PNP} in {folder / KIT_BJT} has no mm_{parameter} line of the form "
+                              "{FACTOR*sw_mm_NAME*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(mult)}")
+        kit[f"pnp_{parameter}"] = {PNP: float(term[1]) * _kit_number(texts[KIT_GLOBAL], term[2], global_path)}
+    return kit
+
+
+def parameter_sigma(kind: str, device: str, w_um: float, l_um: float, kit: dict) -> float:
+    """Return the sigma of the parameter that the kit draws for one unit, in the unit that KINDS gives.
+
+    signoff's headers set mismatch_factor = 1, which the table generator checks. The resistor term is the
+    body's alone. The two heads of a 1.41 x 24.9 um unit (about 0.4% of its resistance, 6.3e-2 / sqrt(w)
+    each) add 0.013% against the body's 0.78%, which is 0.03% of the unit's variance, so they are left out.
+    """
+    if kind == "mos" and device in kit["mos"]:
+        return 1e3 * kit["mos"][device] / math.sqrt(w_um * l_um)
+    if kind == "resistor" and (match := XHIGH_PO.fullmatch(device)) and match[1] in kit["resistor"]:
+        return 100.0 * kit["resistor"][match[1]] / math.sqrt(w_um * l_um)
+    if kind in ("pnp_is", "pnp_bf") and device in kit.get(kind, {}):
+        return 100.0 * kit[kind][device]
+    raise SizingError(f"no kit mismatch coefficient for a {kind} row of the device {device}")
+
+
+def contribution_mv(row: dict, kit: dict) -> float:
+    """Return the VREF sigma of one row: sensitivity times the parameter's sigma over the root of the units."""
+    sigma = parameter_sigma(row["kind"], row["device"], row["w_um"], row["l_um"], kit)
+    return row["sensitivity"] * sigma / math.sqrt(row["units"])
+
+
+def group_of(row: dict) -> str:
+    """Return the budget group of one row."""
+    if row["kind"] == "resistor":
+        return row["instance"]
+    if row["kind"].startswith("pnp"):
+        return PNP_GROUP
+    return GROUPS.get(re.sub(r"_\d+$", "", row["instance"]), "other MOS")
+
+
+def _valid_device(kind: str, device: str, w_um: float) -> bool:
+    """Tell whether a device is one that the kind's kit coefficient covers."""
+    if kind == "mos":
+        return device in (PMOS, NMOS)
+    if kind == "resistor":
+        match = XHIGH_PO.fullmatch(device)
+        return bool(match) and abs(float(f"{match[2]}.{match[3]}") - w_um) < 1e-9
+    return device == PNP
+
+
+def _table_rows(path: Path, columns: tuple, digest: str | None, name: str) -> list[dict[str, str]]:
+    """Return the rows of a mismatch table, refusing one that is missing, empty, garbled or stale."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no {name} at {path}; run make mismatch-tables")
+    lines = path.read_text(errors="replace").splitlines()
+    found = table_digest(path, lines)
+    if digest is not None and found != digest:
+        raise SizingError(f"the {name} {path} was made from another netlist (sha256 {found[:12]}, the netlist now "
+                          f"{digest[:12]}); run make mismatch-tables")
+    reader = csv.DictReader(line for line in lines if line.strip() and not line.startswith("#"))
+    rows = list(reader)
+    if tuple(reader.fieldnames or ()) != columns:
+        raise SizingError(f"the {name} {path} has the columns {reader.fieldnames}, not {list(columns)}")
+    if not rows:
+        raise SizingError(f"the {name} {path} holds no rows")
+    for number, row in enumerate(rows, 1):
+        if None in row or None in row.values():
+            fields = sum(value is not None for key, value in row.items() if key is not None) + len(row.get(None, []))
+            raise SizingError(f"row {number} of the {name} {path} has {fields} fields where {len(columns)} are expected")
+    return rows
+
+
+def _finite(text: str, what: str) -> float:
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"{what} {text!r} is not finite")
+    return value
+
+
+def read_sensitivity(path: Path | None = None, digest: str | None = None) -> list[dict]:
+    """Return the rows of the sensitivity table, with the netlist digest checked when the caller gives one."""
+    path = Path(path or SENSITIVITY_TABLE)
+    rows, seen = [], {}
+    for number, row in enumerate(_table_rows(path, SENSITIVITY_COLUMNS, digest, "sensitivity table"), 1):
+        # Read numbers and names
+        where = f"row {number} of the sensitivity table {path}"
+        try:
+            parsed = {**row, **{key: _finite(row[key], key) for key in ("w_um", "l_um", "sensitivity",
+                                                                          "parameter_sigma", "contribution_mv")},
+                      "units": int(row["units"])}
+        except (TypeError, ValueError) as error:
+            raise SizingError(f"{where} is garbled: {error}") from None
+        if parsed["kind"] not in KINDS:
+            raise SizingError(f"{where} has the unknown kind {parsed['kind']!r}")
+        if (parsed["sensitivity_unit"], parsed["parameter_unit"]) != KINDS[parsed["kind"]]:
+            raise SizingError(f"{where} gives the units {parsed['sensitivity_unit']} and {parsed['parameter_unit']}, "
+                              f"not {' and '.join(KINDS[parsed['kind']])}")
+        if not _valid_device(parsed["kind"], parsed["device"], parsed["w_um"]):
+            raise SizingError(f"{where} names the unknown device {parsed['device']!r} for a {parsed['kind']} row")
+        if parsed["units"] < 1 or parsed["w_um"] <= 0 or parsed["l_um"] <= 0 or not parsed["corner"] or not parsed["instance"]:
+            raise SizingError(f"{where} has no corner, no instance, or a size or unit count that is not positive")
+
+        # Refuse repeats
+        key = (parsed["corner"], parsed["instance"], parsed["kind"])
+        if key in seen:
+            raise SizingError(f"{where} repeats {' '.join(key)} of row {seen[key]}")
+        seen[key] = number
+        rows.append(parsed)
+
+    # Demand the same rows at every corner
+    sets = {}
+    for corner, instance, kind in seen:
+        sets.setdefault(corner, set()).add((instance, kind))
+    first = next(iter(sets))
+    for corner, keys in sets.items():
+        if keys != sets[first]:
+            missing = sorted(keys ^ sets[first])[0]
+            raise SizingError(f"the sensitivity table {path} holds {' '.join(missing)} at only one of {first} and {corner}")
+    return rows
+
+
+def combine(rows: list[dict], kit: dict) -> dict:
+    """Return the VREF sigma of every corner, the worst, and the groups and resistor share at tt, in mV."""
+    squares: dict[str, float] = {}
+    groups: dict[str, float] = {}
+    resistors = 0.0
+    for row in rows:
+        square = contribution_mv(row, kit) ** 2
+        squares[row["corner"]] = squares.get(row["corner"], 0.0) + square
+        if row["corner"] == "tt":
+            groups[group_of(row)] = groups.get(group_of(row), 0.0) + square
+            resistors += square if row["kind"] == "resistor" else 0.0
+    if "tt" not in squares:
+        raise SizingError("the sensitivity table holds no rows at tt")
+    by_corner = {corner: math.sqrt(value) for corner, value in squares.items()}
+    return {"worst": max(by_corner.values()), "by_corner": by_corner,
+            "groups_tt": {name: math.sqrt(value) for name, value in groups.items()}, "resistors_tt": math.sqrt(resistors)}
+
+
+def vref_sigma_estimate(path: Path | None = None, kit: dict | None = None, digest: str | None = None) -> dict:
+    """Return the VREF sigma estimate from the sensitivity table, refusing one over SIGMA_TARGET_MV."""
+    estimate = combine(read_sensitivity(path, digest), kit if kit is not None else kit_mismatch())
+    if estimate["worst"] > SIGMA_TARGET_MV:
+        corner = max(estimate["by_corner"], key=estimate["by_corner"].get)
+        raise SizingError(f"the mismatch sigma of VREF is estimated at {estimate['worst']:.3f} mV at {corner}, over "
+                          f"the design target of {SIGMA_TARGET_MV} mV under the 4 mV row")
+    return {"worst": round(estimate["worst"], 4),
+            "by_corner": {corner: round(value, 4) for corner, value in estimate["by_corner"].items()},
+            "groups_tt": {name: round(value, 4) for name, value in estimate["groups_tt"].items()},
+            "resistors_tt": round(estimate["resistors_tt"], 4)}
+
+
+def read_monte_carlo(path: Path, digest: str | None = None) -> dict[str, dict[str, list]]:
+    """Return, by corner, the VREF in mV of each live sample and the numbers of the void ones."""
+    path = Path(path)
+    found: dict[str, dict[str, list]] = {}
+    seen = set()
+    for number, row in enumerate(_table_rows(path, MONTE_CARLO_COLUMNS, digest, "Monte Carlo table"), 1):
+        where = f"row {number} of the Monte Carlo table {path}"
+        try:
+            sample, seed = int(row["sample"]), int(row["seed"])
+            vref = _finite(row["vref_mv"], "vref_mv") if row["status"] == "ok" else None
+        except (TypeError, ValueError) as error:
+            raise SizingError(f"{where} is garbled: {error}") from None
+        if row["status"] not in ("ok", "void") or not row["corner"] or sample < 1 or seed < 1:
+            raise SizingError(f"{where} is garbled: status {row['status']!r}, corner {row['corner']!r}, sample {sample}")
+        if (row["corner"], sample) in seen:
+            raise SizingError(f"{where} repeats sample {sample} at {row['corner']}")
+        seen.add((row["corner"], sample))
+        entry = found.setdefault(row["corner"], {"vref_mv": [], "voids": []})
+        if vref is None:
+            entry["voids"].append(sample)
+        else:
+            entry["vref_mv"].append(vref)
+    return found
+
+
+def sample_sigma(values: list[float]) -> float:
+    """Return the sample standard deviation (n - 1) of at least two values."""
+    if len(values) < 2:
+        raise SizingError(f"a sigma needs at least two samples, not {len(values)}")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
 # Sizing
 
 def parse_current(text: str) -> float:
@@ -430,6 +721,9 @@ def _estimates(n, units, length, unit_ohms, currents) -> dict:
     cc = cap_table()["CC"]
     miller_f = mim_farads(cc["w_um"], cc["l_um"])
     charge = (gate_f + miller_f) * VBP_MOVE_V
+
+    # Mismatch sigma of VREF from the committed sensitivity table
+    sigma = vref_sigma_estimate()
     return {
         "vref_mv_27c": round(point["vref_v"] * 1e3, 2),
         "branch_ua_27c": round(point["branch_a"] * 1e6, 4),
@@ -443,4 +737,5 @@ def _estimates(n, units, length, unit_ohms, currents) -> dict:
                     "msn_pull_ss_cold_na": round(budget["msn_pull_ss_cold_na"], 3),
                     "time_us_at_msn_pull": round(charge / (budget["msn_pull_ss_cold_na"] * 1e-9) * 1e6, 1),
                     "msn_share_of_mp0_worst": round(budget["msn_share_of_mp0_worst"], 4)},
+        "vref_sigma_mv": sigma,
     }

@@ -4,7 +4,7 @@ gadmo draws SKY130 analog layouts from a small set of primitives and builds from
 
 | block | what it is | state |
 |---|---|---|
-| bgr500 | self-biased bandgap, VREF = 500 mV, under 3 uA | PNP array signed off as a cell. Sizing, schematic and the DC benches meet the DC rows on the schematic. Start-up, mismatch, loop and layout to come |
+| bgr500 | self-biased bandgap, VREF = 500 mV, under 3 uA | PNP array signed off as a cell. Sizing, schematic, DC, start-up, mismatch and loop benches on the schematic. Resistor array, mirror and block layout to come |
 | amux4 | 4:1 thick-oxide analog test mux | not built yet |
 | apad | analog pad with dual diodes and clamp | not built yet |
 
@@ -77,8 +77,11 @@ You size the block and draw its schematic with these commands.
 | `make probe-tables` | measures one resistor unit against length and one PNP's VEB against current and temperature, into `gadmo/sizing/tables/` | by hand, then commit the tables |
 | `make sweep-tables` | sweeps the R2B count of the schematic at all five corners through the tc and rtc benches, into `gadmo/sizing/tables/bgr500_r2_sweep.csv` | by hand after a change of unit length or design, then commit the table |
 | `make startup-study` | measures MSN's current in the zero state, the dead zone and running, and both start-up figures, for each studied connection at all five corners and both supply ends, then the mismatch start-up rows at ss_cold, into `gadmo/sizing/tables/bgr500_startup_*.csv` | by hand after a change of the core or of MSN, then commit the tables |
+| `make mismatch-tables` | steps every matched device, resistor string and PNP of the schematic at all five corners, then runs signoff's 50-sample Monte Carlo of the op bench and a resistor-only one at tt, into `gadmo/sizing/tables/bgr500_sensitivity.csv` and `bgr500_mismatch_mc*.csv` | by hand after any change of the schematic, then commit the tables. A test fails while they are stale |
+| `make nodeset` | solves the op deck at tt on the schematic and writes every node's voltage into the `.nodeset` block of the op, tc, line, psrr, noise and loop decks | by hand after a change of the schematic, then commit the decks |
+| `make loop-study` | runs the broken-loop AC run for a sweep of CC and at every corner, and the port bench, into `doc/bgr500_loop_tables.rst` | by hand after a change of the loop, then commit the report |
 
-The sizing refuses an N that the PNP array cannot place as a common centroid (N + 1 must be an odd square), a request whose worst supply-current estimate exceeds 2.7 uA, a sweep table made for another unit length, and a start-up study in which MSN's running current reaches a quarter of MP0's. `tests/test_schematics.py` fails when the committed schematic is not the one the sizing draws, and holds every device size of its netlist equal to the sizing.
+The sizing refuses an N that the PNP array cannot place as a common centroid (N + 1 must be an odd square), a request whose worst supply-current estimate exceeds 2.7 uA, a sweep table made for another unit length, a start-up study in which MSN's running current reaches a quarter of MP0's, and a design whose VREF mismatch sigma, estimated from the sensitivity table, exceeds 3.0 mV at any corner. `doc/bgr500_matching.rst` gives the matching, the compensation, the supply rejection and the noise. `tests/test_schematics.py` fails when the committed schematic is not the one the sizing draws, and holds every device size of its netlist equal to the sizing.
 
 ## bgr500 benches
 
@@ -89,10 +92,15 @@ The sizing refuses an N that the PNP array cannot place as a common centroid (N 
 | line | `benches/bgr500_line.sp` (3.0 to 3.6 V in 0.1 V steps), then `gadmo bench line` | `line_mv`, the greatest minus the least VREF |
 | rtc | `gadmo bench rtc` | `iq_ua`, and `tc_ppm` at each corner's own temperature and supply |
 | startup | `benches/bgr500_startup.sp` (VDD ramps over 10 us, then over 1 ms, from all nodes at 0 V), then `gadmo bench startup` | `fast_us`, `slow_us` |
+| loop | `benches/bgr500_loop.sp` (1 nA pulled out of VBP at 20 us, V(VBP) over the 400 us after it), then `gadmo bench loop` | `pm_deg` and `ugf_hz` of the two-pole loop whose closed-loop poles fit the response, `zeta`, and `ring_ratio`, the second excursion over the first, when the response rings |
+| psrr | `benches/bgr500_psrr.sp` (AC of 1 V on VDD from 1 Hz to 1 MHz, 20 points a decade), then `gadmo bench psrr` | `psrr_1k_db`, -20 log10 of \|v(vref)/v(vdd)\| at 1 kHz, and `psrr_100_db`, `psrr_10k_db` |
+| noise | `benches/bgr500_noise.sp` (output noise of VREF from 0.1 to 10 Hz, 20 points a decade), then `gadmo bench noise` | `vn_uvrms`, the root of the integrated squared density, and ngspice's own integral `vn_ngspice_uvrms`, which must lie within 1% of it. No figure when any device's noise contribution is negative |
 
 The start-up figure is the time from the end of the ramp to the last entry of VREF into the 1% band around its value 300 us later. It is 0 when VREF is inside the band at the end of the ramp, and 300 us when VREF at the end of the window lies outside 450 to 550 mV, so a core that never started fails the row. The deck writes VREF of both transients with `wrdata`, and `gadmo bench startup` reads them. A waveform that is missing, garbled or ends before the window does fails the run. `doc/bgr500_startup.rst` is the start-up study, and `make startup-study` runs it again outside CI.
 
 ngspice drops the temperature coefficients that the kit declares for the xhigh_po body. The rtc bench reads them from the kit at run time and lengthens every unit by 1 + tc1 dT + tc2 dT^2 at each temperature. A run whose VREF lies outside 0.4 to 0.6 V at any point is void and prints no figure, so a dead core never passes a row.
+
+Every DC, AC, noise and loop deck starts ngspice from a `.nodeset` of every node of the block, which `make nodeset` (`probes/nodeset.py`) writes into the decks from the op at tt, and shunts every node with 1e15 ohm. Without both, the first Newton steps overflowed the resistor model in some mismatch samples, and ngspice's error line voids a run. When an operating point still lands outside 0.4 to 0.6 V, the deck takes it once more by `optran`, a ramp of the sources from zero, since at ss_cold the zero state is a DC solution that gmin stepping can settle in.
 
 ## The ring check
 
