@@ -25,8 +25,8 @@ The matched devices
 
 The first schematic gave 7.1 to 7.4 mV of VREF sigma in a 50-sample Monte Carlo at the four corners
 without voids (``signoff sim signoff/bgr500.toml op --schematic --samples 50`` on the netlist of
-commit a63e661), almost twice the 4 mV row. A first sensitivity run on that netlist at tt put 4.8 mV
-of it in the input pair (40/8), 4.5 mV in the first-stage load (4/20) and 2.6 mV in the mirror
+commit a63e661), almost twice the 4 mV row. A prototype of the sensitivity run at tt (not kept)
+put 4.8 mV of it in the input pair (40/8), 4.5 mV in the first-stage load (4/20) and 2.6 mV in the mirror
 (three segments of 12/20), which is design review R4. The offset of the pair reaches VREF about
 5 times over, because it adds to the 54 mV of VT ln 8 across R1.
 
@@ -57,8 +57,8 @@ The resize keeps the gate area on VBP and changes what each device is made of.
      - 60 degrees of margin at ss_cold and ff_hot, see below
 
 The series segments of one device do not share its sensitivity equally. The segment at the drain
-end, which carries the saturated part of the channel, holds more than the others (the table below
-lists MPB_5 first).
+end, which carries the saturated part of the channel, holds more than the others (MPB_5 leads the
+mirror rows in the table below).
 
 Sensitivities and the sigma budget
 ----------------------------------
@@ -81,8 +81,9 @@ body's set to 0 in a copy of the kit's global parameters.
 The committed tables come from a run of ``make mismatch-tables`` after the decks gained the full
 nodeset and before they gained the 1e15 ohm shunt (see the sigma row below). Its Monte Carlo voided 3
 samples at ss_cold and 1 at fs_cold on the resistor model's overflow, where ``signoff run`` now voids
-none. A rerun with the shunt stopped at ff_hot, where the sensitivity step run, started from the base
-point's full nodeset, settled at VREF = 1.43 V (``tests:mismatch_tables_rerun``).
+none. A rerun with the shunt stops at tt, where the sensitivity step run starts 6 uV from signoff's
+nominal op against the 2 uV that the generator allows, and at ff_hot, where the step run, started
+from the base point's full nodeset, settled at VREF = 1.43 V (``tests:mismatch_tables_rerun``).
 
 The estimate lies 4 to 6% below the Monte Carlo at every corner. Two tests hold them together.
 ``tests/test_matching.py`` compares the estimate at tt with the 50-sample sigma of the same netlist

@@ -41,10 +41,8 @@ TIMEOUT_S = 900
 # Demand that the last operating point of a sensitivity run returns to the first within 1 uV
 RETURN_UV = 1.0
 
-# Demand that the base point of a sensitivity run matches signoff's nominal op within 20 uV. With the
-# decks' 1e15 ohm shunt, the full nodeset of the step run and the op deck's own start settled 6 uV
-# apart at tt, which moves no sensitivity (each is a difference of 1 mV or 1% steps).
-NOMINAL_UV = 20.0
+# Demand that the base point of a sensitivity run matches signoff's nominal op within 2 uV
+NOMINAL_UV = 2.0
 
 # Kit mismatch terms that the sensitivities stand for, as the combined models write them
 MOS_TERM = "sw_mm_vth0_{device}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
