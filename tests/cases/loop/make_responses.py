@@ -148,7 +148,7 @@ for name, zero, about in (("overdamped_slow_larger.txt", 3 * abs(fast), "zero at
         name.replace(".txt", "_swapped.txt"), "the same, with the two poles given in the other order",
         [fast, slow], [complex(-zero)], 2e-4, -1e-9, seed=2, facts={"pm_deg": 80, "ugf_hz": 30e3})
 
-# A strong ring and a loop near 70 degrees, with the brief's zero at p2 and a final value away from the start
+# A strong ring and a loop near 70 degrees, with the response's own zero at p2 and a final value away from the start
 for pm, ugf, name in ((30, 30e3, "ring30.txt"), (70, 60e3, "pm70.txt")):
     wu, p2 = loop_for(pm, ugf)
     poles, _ = two_pole(pm, ugf)
