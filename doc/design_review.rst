@@ -149,3 +149,42 @@ hand calculation it names.
        the greatest OUT load, including apad and the board, the recover bench and the break length use
        it, and OUT gets a buffer if that load exceeds about 10 pF
      - Holds for the plan. Not built yet, listed as ``tests:review2_mux_out_load``
+
+Review of the first schematic
+-----------------------------
+
+The review of the first schematic found four cases (gadmo design review, section Review of the first
+schematic). The start-up redesign answers the first three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - Case
+     - What fails
+     - Test or run that covers it
+     - Status
+   * - T1
+     - The 10 us start-up is a large-signal sequence: the cascodes open onto a fully-on mirror, VREF
+       overshoots to 1.5 to 2.2 V and the core falls into the dead zone
+     - The start-up rows on the schematic at 15 points and with 50 samples at ss_cold, and the start-up
+       study of the attempts (``doc/bgr500_startup.rst``)
+     - Met on the schematic. Cascode gates on VSS, MA5 matched to the load, a first-stage floor and a
+       nulled Miller capacitor give 15 of 15 points, worst 81.96 us, and all 50 samples (58.5 to
+       59.1 us in a ``signoff sim`` at R2B = 87). Two of the three attempts ran as prototype decks
+       only, listed as ``tests:startup_study_attempts``
+   * - T2
+     - The zero state holds for milliseconds with VDD held
+     - The hold test of the start-up study at the five corners
+     - Not met. The native MSN starts the held core at every corner, in 0.25 to 2.1 ms, over the
+       100 us design target. Listed as ``tests:bgr500_zero_state``
+   * - T3
+     - The Miller capacitor ties VBP to a VSS-held node, so ``psrr_1k`` reads 15 to 19 dB
+     - ``psrr_1k`` and ``loop_pm`` at the five corners
+     - Partly met. The nulled 5.0 pF capacitor gives 21.4 dB at the worst corner and 61.8 to 69.3
+       degrees in the broken-loop run. The loop bench reads a generated loop with a zero but not the
+       schematic's at ss_cold and fs_cold, listed as ``tests:loop_bench_nulled_loop``
+   * - T4
+     - ``gadmo size bgr500 --n -8`` ends in a traceback
+     - The command-line tests
+     - Not built yet. It belongs to the issue on command-line repairs

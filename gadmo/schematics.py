@@ -9,6 +9,7 @@ from pathlib import Path
 PINS = {
     "sky130_fd_pr/pfet_g5v0d10v5.sym": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
     "sky130_fd_pr/nfet_g5v0d10v5.sym": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+    "sky130_fd_pr/nfet_05v0_nvt.sym": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "sky130_fd_pr/res_xhigh_po_1p41.sym": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
     "sky130_fd_pr/pnp_05v5.sym": {"E": (20, -30), "B": (-20, 0), "C": (20, 30)},
     "sky130_fd_pr/cap_mim_m3_1.sym": {"c0": (0, -30), "c1": (0, 30)},
@@ -16,6 +17,7 @@ PINS = {
 SYMBOLS = {
     "sky130_fd_pr__pfet_g5v0d10v5": "sky130_fd_pr/pfet_g5v0d10v5.sym",
     "sky130_fd_pr__nfet_g5v0d10v5": "sky130_fd_pr/nfet_g5v0d10v5.sym",
+    "sky130_fd_pr__nfet_05v0_nvt": "sky130_fd_pr/nfet_05v0_nvt.sym",
     "sky130_fd_pr__res_xhigh_po_1p41": "sky130_fd_pr/res_xhigh_po_1p41.sym",
     "sky130_fd_pr__pnp_05v5_W3p40L3p40": "sky130_fd_pr/pnp_05v5.sym",
     "sky130_fd_pr__cap_mim_m3_1": "sky130_fd_pr/cap_mim_m3_1.sym",
@@ -63,15 +65,22 @@ class Sheet:
 
 
 def _mos(sheet: Sheet, name: str, device: dict, drain: str, gate: str, source: str, body: str):
-    """Draw a MOS device as its series segments, source end first."""
+    """Draw a MOS device as its series segments, source end first, or as repeated devices side by side."""
+    if device.get("device") not in SYMBOLS:
+        raise SchematicError(f"{name}: gadmo has no symbol for {device.get('device')}")
     symbol = SYMBOLS[device["device"]]
-    count = int(device["segments"])
-    if count < 1:
-        raise SchematicError(f"{name} has {count} segments")
+    count, parallel = int(device["segments"]), int(device.get("parallel", 1))
+    if count < 1 or parallel < 1:
+        raise SchematicError(f"{name} has {count} segments and {parallel} devices in parallel")
+    if count > 1 and parallel > 1:
+        raise SchematicError(f"{name}: gadmo draws segments or parallel devices, not both")
+
+    # Repeat the instance for parallel devices, since the project puts no m= on a device of its own
     nodes = [source] + [f"{name}_S{index}" for index in range(1, count)] + [drain]
-    for index in range(count):
-        label = f"{name}_{index}" if count > 1 else name
-        sheet.device(symbol, label, {"D": nodes[index + 1], "G": gate, "S": nodes[index], "B": body},
+    for index in range(max(count, parallel)):
+        label = f"{name}_{index}" if max(count, parallel) > 1 else name
+        low, high = (nodes[index], nodes[index + 1]) if count > 1 else (source, drain)
+        sheet.device(symbol, label, {"D": high, "G": gate, "S": low, "B": body},
                      f"W={device['w_um']:g} L={device['l_um']:g} nf=1 mult=1 model={device['device'][len('sky130_fd_pr__'):]} "
                      "spiceprefix=X")
     sheet.newline()
@@ -107,6 +116,7 @@ def bgr500(sizing: dict) -> str:
     try:
         mos, resistors, pnp, cc = sizing["mos"], sizing["resistors"], sizing["pnp"], sizing["caps"]["CC"]
         units, length = resistors["units"], float(resistors["unit_length_um"])
+        nulling = int(resistors["nulling_units"])
     except (KeyError, TypeError, ValueError) as error:
         raise SchematicError(f"the sizing lacks {error}") from error
     if resistors.get("device") != "sky130_fd_pr__res_xhigh_po_1p41":
@@ -121,30 +131,32 @@ def bgr500(sizing: dict) -> str:
     for index, name in enumerate(("VDD", "VSS", "VREF", "VPTAT", "VBP")):
         sheet.port(name, index)
 
-    # Cascoded mirror into A, B (VPTAT) and VREF
+    # Cascoded mirror into A, B (VPTAT) and VREF. The cascode gates sit on VSS, so the cascodes conduct
+    # whenever the mirror does and no bias state can hold them shut
     for name, cascode, middle, out in (("MPA", "MCA", "MA", "A"), ("MPB", "MCB", "MB", "VPTAT"), ("MPO", "MCO", "MO", "VREF")):
         _mos(sheet, name, mos[name], middle, "VBP", "VDD", "VDD")
-        _mos(sheet, cascode, mos[cascode], out, "VBC", middle, "VDD")
+        _mos(sheet, cascode, mos[cascode], out, "VSS", middle, "VDD")
 
     # Diode that sets VBP
     _mos(sheet, "MP0", mos["MP0"], "VBP", "VBP", "VDD", "VDD")
 
-    # Cascode bias
-    _mos(sheet, "MPBA", mos["MPBA"], "NBC", "NBC", "VDD", "VDD")
-    _mos(sheet, "MPBC", mos["MPBC"], "VBC", "VBC", "NBC", "VDD")
-    _mos(sheet, "MNB", mos["MNB"], "VBC", "ND", "VSS", "VSS")
-
-    # Amplifier, PMOS pair with NMOS mirror load, then the second stage
+    # Amplifier tail, a mirror copy and a floor
     _mos(sheet, "MPT", mos["MPT"], "TAIL", "VBP", "VDD", "VDD")
+    _mos(sheet, "MSF", mos["MSF"], "TAIL", "VSS", "VDD", "VDD")
+
+    # PMOS pair with NMOS mirror load, then the second stage
     _mos(sheet, "MI1", mos["MI1"], "ND", "A", "TAIL", "VDD")
     _mos(sheet, "MI2", mos["MI2"], "NO", "VPTAT", "TAIL", "VDD")
     _mos(sheet, "ML1", mos["ML1"], "ND", "ND", "VSS", "VSS")
     _mos(sheet, "ML2", mos["ML2"], "NO", "ND", "VSS", "VSS")
     _mos(sheet, "MA5", mos["MA5"], "VBP", "NO", "VSS", "VSS")
-    _capacitor(sheet, "CC", cc)
 
-    # Start-up from VBP to VSS, turned off as the cascode bias wakes
-    _mos(sheet, "MSN", mos["MSN"], "VBP", "VBC", "VSS", "VSS")
+    # Miller capacitor with its nulling resistor
+    _capacitor(sheet, "CC", cc)
+    _resistor(sheet, "RZ", nulling, "NO", cc["c0"], length)
+
+    # Start-up from VBP into node A, off once A sits at VEB
+    _mos(sheet, "MSN", mos["MSN"], "VBP", "VSS", "A", "VSS")
 
     # PNP pair, Q1 on A and the Q2 units on E2
     pnp_symbol = SYMBOLS[pnp["device"]]

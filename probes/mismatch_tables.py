@@ -102,7 +102,7 @@ def classify(instances: list[Instance]) -> dict[str, list[Instance]]:
     kinds = {"mos": [], "resistor": [], "pnp": [], "capacitor": []}
     for instance in instances:
         device = instance.device
-        if device in (sizing.PMOS, sizing.NMOS):
+        if device in sizing.MOS_COEFFICIENTS:
             kind, count = "mos", 4
         elif sizing.XHIGH_PO.fullmatch(device):
             kind, count = "resistor", 3
@@ -374,9 +374,9 @@ def check_kit_terms(folder: Path):
         return re.sub(r"\s+", "", re.sub(r"\n[ \t]*\+", " ", kept))
 
     fet = squeeze((folder / "models_fet.spice").read_text(errors="replace"))
-    for device in (sizing.PMOS, sizing.NMOS):
+    for device, name in sizing.MOS_COEFFICIENTS.items():
         body = re.search(rf"\.subckt{device}dgsbmult=1(.*?)\.ends", fet)
-        term = MOS_TERM.format(device=device)
+        term = MOS_TERM.format(device=name)
         if body is None or "delvto=" not in body[1] or term not in body[1]:
             fail(f"the kit's {device} has no delvto term {term}")
         if body[1].count("AGAUSS") != 1:

@@ -21,13 +21,14 @@ END = "* nodeset end"
 VDD_REFERRED_V = 1.4
 TT_VDD = 3.3
 
-# Leave out the start-up stack, whose inner nodes sit within nV of VSS
-SKIPPED = re.compile(r"xdut\.msn_s\d+$")
+# Start the solve from the main nodes alone, since the committed block may name nodes of an earlier schematic
+START = ".nodeset v(vbp)={vdd-1.75} v(vptat)=0.64 v(vref)=0.50 v(xdut.a)=0.64 v(xdut.e2)=0.58"
 
 
 def solve() -> dict[str, float]:
     """Solve the op deck at tt on the schematic and return every node voltage."""
     deck = (ROOT / "benches" / "bgr500_op.sp").read_text().split("\n", 1)[1]
+    deck = re.sub(rf"^{re.escape(BEGIN)}\n.*?^{re.escape(END)}$", START, deck, flags=re.M | re.S)
     deck = deck.replace(".control\n", ".control\nset width=200\n", 1).replace('echo "op_point', "print all\necho \"op_point", 1)
     header = HEADER.read_text().replace("/opt/pdk/", os.environ["PDK_ROOT"].rstrip("/") + "/")
     RUN.mkdir(parents=True, exist_ok=True)
@@ -49,8 +50,6 @@ def block(nodes: dict[str, float]) -> str:
     parts = []
     for name, value in nodes.items():
         short = name.split(".", 1)[-1]
-        if SKIPPED.match(name):
-            continue
         if value > VDD_REFERRED_V and short != "tail" and not short.startswith("x"):
             parts.append(f"v({name})={{vdd-{TT_VDD - value:.3f}}}")
         else:

@@ -22,7 +22,7 @@ SPAN = 2
 
 def run_variant(count: int, folder: Path, n: int, iq: float) -> tuple[dict, list[dict]]:
     """Size, draw, netlist and simulate the schematic with one R2B count."""
-    design = sizing.bgr500(n=n, iq=iq, r2b_units=count)
+    design = sizing.bgr500(n=n, iq=iq, r2b_units=count, estimates=False)
     drawing = schematics.write(schematics.bgr500(design), folder / "bgr500.sch")
     (folder / "bgr500.sym").write_text((ROOT / "xschem" / "bgr500.sym").read_text())
     netlist = xschem.netlist(drawing, folder / "xschem", runs=folder / "run")
@@ -68,7 +68,7 @@ def main(argv=None) -> int:
     iq = sizing.parse_current(args.iq)
 
     # Centre the sweep on the count that the ideal-core formula gives
-    first = sizing.bgr500(n=args.n, iq=iq, r2b_units=sizing.R1_UNITS * 11)
+    first = sizing.bgr500(n=args.n, iq=iq, r2b_units=sizing.R1_UNITS * 11, estimates=False)
     centre = first["resistors"]["r2b_formula_units"]
     length = first["resistors"]["unit_length_um"]
     print(f"r2_sweep: unit {length} um, formula R2B = {centre}, sweeping {centre - SPAN} to {centre + SPAN}", flush=True)

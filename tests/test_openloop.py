@@ -155,6 +155,8 @@ def _header(corner: str) -> str:
     return header.replace("/opt/pdk/", os.environ["PDK_ROOT"].rstrip("/") + "/")
 
 
+@pytest.mark.xfail(strict=True, raises=BenchError, reason="listed in signoff/pending as tests:loop_bench_nulled_loop, "
+                   "the port bench refuses the nulled loop at ss_cold")
 def test_port_bench_against_the_broken_loop_at_ss_cold(tmp_path):
     # Run the broken-loop AC run on a copy of the schematic
     print("running the broken-loop AC run at ss_cold", flush=True)

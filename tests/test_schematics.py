@@ -39,7 +39,7 @@ def test_ports_in_the_order_that_the_benches_use(netlist):
 def test_every_mos_size_equals_the_sizing(design, netlist):
     found = {}
     for words in _devices(netlist):
-        if "fet_g5v0d10v5" not in words[5]:
+        if "fet_g5v0d10v5" not in words[5] and "nfet_05v0_nvt" not in words[5]:
             continue
         values = dict(word.split("=") for word in words[6:])
         name = re.sub(r"_\d+$", "", words[0][1:])
@@ -47,7 +47,8 @@ def test_every_mos_size_equals_the_sizing(design, netlist):
     print(f"{len(found)} MOS devices in the netlist")
     assert set(found) == set(design["mos"])
     for name, device in design["mos"].items():
-        assert found[name] == [(device["device"], device["w_um"], device["l_um"], "1")] * device["segments"], name
+        count = device["segments"] * device["parallel"]
+        assert found[name] == [(device["device"], device["w_um"], device["l_um"], "1")] * count, name
 
 
 def test_miller_capacitor_equals_the_sizing(design, netlist):
@@ -67,7 +68,7 @@ def test_every_resistor_unit_equals_the_sizing(design, netlist):
             counts[re.sub(r"_\d+$", "", words[0][1:])] += 1
             assert words[5:] == [f"L={resistors['unit_length_um']:g}", "mult=1", "m=1"], words
     print(f"resistor units {dict(counts)}")
-    assert dict(counts) == resistors["units"]
+    assert dict(counts) == {**resistors["units"], "RZ": resistors["nulling_units"]}
 
 
 def test_pnp_pair_equals_the_sizing(design, netlist):
@@ -79,7 +80,8 @@ def test_pnp_pair_equals_the_sizing(design, netlist):
 
 def test_resistor_strings_run_between_their_nodes(design, netlist):
     # Walk each string from its top node and check that it ends on its bottom node
-    ends = {"R1": ("VPTAT", "E2"), "R2A": ("A", "VSS"), "R2B": ("VPTAT", "VSS"), "R3": ("VREF", "VSS")}
+    ends = {"R1": ("VPTAT", "E2"), "R2A": ("A", "VSS"), "R2B": ("VPTAT", "VSS"), "R3": ("VREF", "VSS"), "RZ": ("NO", "NCC")}
+    counts = {**design["resistors"]["units"], "RZ": design["resistors"]["nulling_units"]}
     for name, (top, bottom) in ends.items():
         links = [set(words[1:3]) for words in _devices(netlist) if re.fullmatch(rf"X{name}_\d+", words[0])]
         node, seen = top, 0
@@ -87,7 +89,7 @@ def test_resistor_strings_run_between_their_nodes(design, netlist):
             step = next(link for link in links if node in link)
             links.remove(step)
             node, seen = (step - {node}).pop(), seen + 1
-        assert (node, seen) == (bottom, design["resistors"]["units"][name]), name
+        assert (node, seen) == (bottom, counts[name]), name
 
 
 def test_sizing_without_resistors_fails(design):
@@ -104,6 +106,20 @@ def test_sizing_with_a_capacitor_of_another_kind_fails(design):
         schematics.bgr500(broken)
     del broken["caps"]["CC"]
     with pytest.raises(schematics.SchematicError, match="lacks 'CC'"):
+        schematics.bgr500(broken)
+
+
+def test_sizing_with_segments_and_parallel_devices_fails(design):
+    broken = copy.deepcopy(design)
+    broken["mos"]["MSN"]["segments"] = 2
+    with pytest.raises(schematics.SchematicError, match="segments or parallel devices"):
+        schematics.bgr500(broken)
+
+
+def test_sizing_with_an_unknown_mos_device_fails(design):
+    broken = copy.deepcopy(design)
+    broken["mos"]["MSN"]["device"] = "sky130_fd_pr__nfet_03v3_nvt"
+    with pytest.raises(schematics.SchematicError, match="no symbol"):
         schematics.bgr500(broken)
 
 

@@ -49,8 +49,6 @@ def test_supply_estimate_agrees_with_the_schematic(design, simulated):
     assert abs(estimate - measured) < 0.10 * measured
 
 
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as tests:tc_estimate_schematic, the ideal core "
-                                      "reads the resized schematic's box 50% high")
 def test_tc_estimate_agrees_with_the_schematic(design, simulated):
     estimate, measured = design["estimates"]["tc_ppm"]["simulated"], simulated[("tc", "tt")]
     print(f"TC estimate {estimate} ppm/C, schematic {measured} ppm/C")
@@ -71,8 +69,8 @@ def test_startup_charge_against_a_hand_calculation(design):
     area = 3 * (6 * 6 * 20) + 6 * 4 * 20 + 6 * 3 * 20
     capacitance = 3.9 * 8.854e-12 / 11.75e-9 * area * 1e-12
 
-    # Miller capacitor of 68 um sides, 2 fF/um2 after the kit grows each side by 0.15 um
-    miller = 2e-15 * 68.15 ** 2
+    # Miller capacitor of 50 um sides, 2 fF/um2 after the kit grows each side by 0.15 um
+    miller = 2e-15 * 50.15 ** 2
     startup = design["estimates"]["startup"]
     print(f"hand {capacitance * 1e12:.3f} pF of gate and {miller * 1e12:.3f} pF Miller, sizing "
           f"{startup['vbp_gate_pf']} and {startup['miller_pf']} pF")
@@ -86,7 +84,7 @@ def test_startup_charge_against_a_hand_calculation(design):
 
 # Start-up study table
 
-STUDY_HEADER = "connection,corner,vdd,vref_mv,msn_zero_na,msn_dead_na,msn_run_na,mp0_na,fast_us,slow_us\n"
+STUDY_HEADER = "variant,corner,vdd,vref_mv,vref_shift_mv,msn_zero_na,msn_dead_na,msn_run_na,mp0_na,floor_run_na,iq_ua\n"
 
 
 def _study(tmp_path, rows):
@@ -97,28 +95,29 @@ def _study(tmp_path, rows):
 
 def test_startup_budget_takes_the_worst_share_in_both_orders(tmp_path):
     # A large current with a large MP0 current, and a smaller one with a small MP0 current
-    rows = ["vbc,ss_cold,3.0,496,4,1,10,200,300,5\n", "vbc,ff_hot,3.6,493,90,2,40,300,60,5\n"]
+    rows = ["native,ss_cold,3.0,496,0.01,4,1,10,200,300,1.5\n", "native,ff_hot,3.6,493,0.01,90,2,40,300,60,1.5\n"]
     for ordered in (rows, rows[::-1]):
         budget = sizing.startup_budget(_study(tmp_path, ordered))
         print(budget)
         assert budget["msn_running_worst_na"] == 40
         assert budget["msn_share_of_mp0_worst"] == pytest.approx(40 / 300)
         assert budget["msn_pull_ss_cold_na"] == 4
+        assert budget["floor_running_worst_na"] == 300
 
 
 def test_startup_budget_refuses_a_share_just_past_a_quarter(tmp_path):
-    path = _study(tmp_path, ["vbc,ss_cold,3.0,496,4,1,50.1,200,300,5\n"])
+    path = _study(tmp_path, ["native,ss_cold,3.0,496,0.01,4,1,50.1,200,300,1.5\n"])
     with pytest.raises(sizing.SizingError, match="not below 0.25"):
         sizing.startup_budget(path)
-    assert sizing.startup_budget(_study(tmp_path, ["vbc,ss_cold,3.0,496,4,1,49.9,200,300,5\n"]))
+    assert sizing.startup_budget(_study(tmp_path, ["native,ss_cold,3.0,496,0.01,4,1,49.9,200,300,1.5\n"]))
 
 
 @pytest.mark.parametrize("rows, message", [
-    ([], "no rows of the connection"),
-    (["vbc,ss_cold,3.0,496,4,1,ten,200,300,5\n"], "garbled row"),
-    (["vbc,ss_cold,3.0,496,4,1,10,0,300,5\n"], "MP0 carries no current"),
-    (["vbc,tt,3.3,496,4,1,10,200,300,5\n"], "0 points at ss_cold"),
-    (["vbc,ss_cold,3.0,496,0,1,10,200,300,5\n"], "no pull in the zero state"),
+    ([], "no rows of the variant"),
+    (["native,ss_cold,3.0,496,0.01,4,1,ten,200,300,1.5\n"], "garbled row"),
+    (["native,ss_cold,3.0,496,0.01,4,1,10,0,300,1.5\n"], "MP0 carries no current"),
+    (["native,tt,3.3,496,0.01,4,1,10,200,300,1.5\n"], "0 points at ss_cold"),
+    (["native,ss_cold,3.0,496,0.01,0,1,10,200,300,1.5\n"], "no pull in the zero state"),
 ])
 def test_broken_startup_table_fails(tmp_path, rows, message):
     with pytest.raises(sizing.SizingError, match=message):
@@ -223,11 +222,11 @@ def test_ratio_of_an_odd_square_is_accepted(n):
 
 def test_worst_supply_just_past_the_cap_is_refused():
     # Raise the request until the worst estimate with the declared TC crosses 2.7 uA
-    below = sizing.bgr500(n=8, iq=2.08e-6, r2b_units=88)
-    print(f"2.08 uA gives a worst of {below['estimates']['iq_ua']['worst_declared']} uA")
+    below = sizing.bgr500(n=8, iq=2.170e-6, r2b_units=88)
+    print(f"2.170 uA gives a worst of {below['estimates']['iq_ua']['worst_declared']} uA")
     assert below["estimates"]["iq_ua"]["worst_declared"] <= 2.7
     with pytest.raises(sizing.SizingError, match="worst supply current of 2.7 uA"):
-        sizing.bgr500(n=8, iq=2.085e-6, r2b_units=88)
+        sizing.bgr500(n=8, iq=2.178e-6, r2b_units=88)
 
 
 @pytest.mark.parametrize("text, value", [("2u", 2e-6), ("1.5uA", 1.5e-6), ("2e-6", 2e-6), ("300n", 3e-7)])

@@ -149,6 +149,24 @@ def test_deck_marks_the_ramps_that_the_code_reads():
     assert "tran 0.5u 310u uic" in text and "tran 1u 1300u uic" in text
 
 
+# Hold test
+
+def test_hold_figure_of_a_rise_through_450mv_at_90us():
+    value = startup.hold_us(startup.read_waveform(CASES / "hold_crosses_at_90us.txt"))
+    print(f"hold: {value} us")
+    assert value == pytest.approx(90.0, abs=1e-6)
+
+
+def test_hold_figure_of_a_core_that_never_reaches_450mv_is_none():
+    assert startup.hold_us(startup.read_waveform(CASES / "hold_never_crosses.txt")) is None
+
+
+@pytest.mark.parametrize("name", ["hold_garbled.txt", "hold_missing.txt"])
+def test_hold_figure_of_a_garbled_or_missing_waveform_fails(name):
+    with pytest.raises(BenchError):
+        startup.hold_us(startup.read_waveform(CASES / name))
+
+
 # Start-up charge against a second simulation
 
 def test_pull_time_against_the_charge_estimate(tmp_path, design):
@@ -156,11 +174,11 @@ def test_pull_time_against_the_charge_estimate(tmp_path, design):
     header = (ROOT / "tests" / "cases" / "benches" / "header_ss_cold.spice").read_text()
     header = header.replace("/opt/pdk/", os.environ["PDK_ROOT"].rstrip("/") + "/")
     (tmp_path / "header.spice").write_text(header)
-    # Drop MSN, so that the source is the only pull
+    # Drop MSN and the floor, so that the source is the only pull
     built = ROOT / "build" / "xschem" / "bgr500.spice"
     assert built.is_file(), "run make build first"
     netlist = tmp_path / "bgr500_without_msn.spice"
-    netlist.write_text("".join(line for line in built.read_text().splitlines(True) if not line.startswith("XMSN")))
+    netlist.write_text("".join(line for line in built.read_text().splitlines(True) if not line.startswith(("XMSN", "XMSF"))))
     estimate = design["estimates"]["startup"]
     deck = f"""* VBP pulled by 150 nA from the zero state at ss_cold
 .include header.spice
@@ -169,7 +187,7 @@ XDUT vdd 0 vref vptat vbp bgr500
 Vdd vdd 0 3.0
 Ipull vbp 0 {sizing.STARTUP_PULL_A}
 Cload vref 0 2p
-.ic v(vbp)=3.0 v(xdut.no)=0 v(xdut.vbc)=0
+.ic v(vbp)=3.0 v(xdut.no)=0
 .control
 tran 1u 300u uic
 meas tran fall when v(vbp)={3.0 - sizing.VBP_MOVE_V} fall=1

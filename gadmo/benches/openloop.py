@@ -158,12 +158,12 @@ def margin(gains: list[tuple[float, complex]]) -> dict[str, float]:
     raise BenchError(f"the loop gain does not fall through 1 below {gains[-1][0]:g} Hz")
 
 
-def run(header: str, netlist: Path, folder: Path) -> dict[str, float]:
-    """Run the broken-loop AC deck in a folder of its own and return its margin."""
+def run(header: str, netlist: Path, folder: Path, nodeset: str | None = None) -> dict[str, float]:
+    """Run the broken-loop AC deck in a folder of its own and return its margin, from the op deck's nodeset or another."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "open.spice").write_text(open_netlist(Path(netlist).read_text()))
-    deck = DECK.format(header=header, cells="open.spice", nodeset=op_nodeset(), driver=DRIVER_NODE.lower(),
+    deck = DECK.format(header=header, cells="open.spice", nodeset=nodeset or op_nodeset(), driver=DRIVER_NODE.lower(),
                        load=f"xdut.{LOAD_NODE.lower()}", sweep=SWEEP)
 
     # Run ngspice as the rtc bench does, on one thread with signoff's start-up file

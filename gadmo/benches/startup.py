@@ -146,3 +146,19 @@ def figures(text: str, folder: Path) -> dict[str, float]:
         values[figure] = startup_us(waveform, ramp_end)
         values[FINALS[name]] = 1e3 * value_at(waveform, ramp_end + WINDOW_S)
     return values
+
+
+# Hold test: VDD held at the corner's supply from a zero-state start, and the time for VREF to reach 450 mV
+HOLD_LEVEL_V = 0.45
+
+
+def hold_us(waveform: Waveform, level: float = HOLD_LEVEL_V) -> float | None:
+    """Time in us of VREF's first rise through the level, interpolated, or None when it never gets there."""
+    times, values = waveform.times, waveform.values
+    if values[0] >= level:
+        return times[0] * 1e6
+    for index in range(1, len(times)):
+        if values[index] >= level:
+            share = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return (times[index - 1] + share * (times[index] - times[index - 1])) * 1e6
+    return None

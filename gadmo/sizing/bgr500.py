@@ -49,18 +49,44 @@ LOAD_W_UM = 4.0
 LOAD_SEGMENTS = 6
 
 # Currents of the other PMOS copies, as shares of one branch current
-SHARES = {"mp0": 2 / 3, "tail": 1 / 2, "bias": 1 / 4}
+SHARES = {"mp0": 2 / 3, "tail": 1 / 2}
+
+# Second stage as a copy of the load at twice its width, so that MA5 carries MP0's current with NO near ND.
+# Its pull on VBP then grows with the first stage's current, and the 10 us ramp no longer overshoots to 2 V
+# as it did with the single 12/20 device, whose pull was 18 times the load's (start-up study).
+MA5_W_UM = 8.0
+
+# First-stage floor, a long PMOS from VDD into the tail with its gate on VSS. It keeps the first stage alive
+# when the mirror copy is starved, so that the loop slews out of the dead zone (start-up study). It is part
+# of the core, not the start-up device, and its running current is a line of the supply budget.
+FLOOR_W_UM = 0.42
+
+# Share of one branch current that the request sets aside for the floor, which draws 27 to 90 nA
+FLOOR_SHARE = 1 / 4
+FLOOR_SEGMENTS = 30
+
+# Start-up device, a native NMOS from VBP into node A with its gate on VSS. In the zero state it pulls VBP
+# down and lifts A above B, and once A sits at VEB its gate is 0.46 to 0.79 V below its source, so it is off.
+# Keep L at 2 um, because at L = 1 and 1.5 um the 10 us ramp at ss_cold, 125 C, stopped on a time step too
+# small in ngspice.
+NATIVE = "sky130_fd_pr__nfet_05v0_nvt"
+NATIVE_W_UM = 50.0
+NATIVE_L_UM = 2.0
+NATIVE_PARALLEL = 4
+
+# Name of each MOS device's threshold mismatch coefficient in the kit, the native one under the 1.8 V name
+MOS_COEFFICIENTS = {PMOS: PMOS, NMOS: NMOS, NATIVE: "sky130_fd_pr__nfet_01v8_nat"}
 
 # Thick-oxide gate capacitance from the kit's g5v0d10v5 models (epsrox 3.9, toxe 11.75 nm)
 COX_F_PER_UM2 = 3.9 * 8.854e-12 / 11.75e-9 * 1e-12
 
-# Miller capacitor across MA5, sized by the broken-loop AC run for 60 degrees at ss_cold and ff_hot
-# (doc/bgr500_matching.rst). A nulling resistor in series with a smaller one is left out, because its
-# start-up and its spread with the resistor corner were not run.
+# Miller capacitor across MA5 with a nulling resistor of unit resistors from NO, sized by the broken-loop AC
+# run for about 60 degrees at ss_cold and ff_hot and by the start-up study
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 MIM_F_PER_UM2 = 2e-15
 MIM_GROW_UM = 0.15
-CC_SIDE_UM = 68.0
+CC_SIDE_UM = 50.0
+RZ_UNITS = 32
 
 # Move of VBP by one PMOS threshold (the kit's vth0 near -1.01 V) and the pull the plan guarantees
 VBP_MOVE_V = 1.0
@@ -77,8 +103,8 @@ SEARCH_TEMPS_C = (-40, -10, 10, 27, 45, 65, 85, 105, 125)
 SWEEP_TABLE = Path(__file__).parent / "tables" / "bgr500_r2_sweep.csv"
 STARTUP_TABLE = Path(__file__).parent / "tables" / "bgr500_startup_study.csv"
 
-# Connection of MSN that the schematic draws, as the start-up study names it
-STARTUP_CONNECTION = "vbc"
+# Variant of the core that the schematic draws, as the start-up study names it
+STARTUP_VARIANT = "native"
 
 # Keep MSN's running current below a quarter of MP0's, so that MA5 keeps control of VBP (design review B3)
 MSN_SHARE_OF_MP0_MAX = 0.25
@@ -97,10 +123,11 @@ class Mos:
     l_um: float
     segments: int
     role: str
+    parallel: int = 1
 
     @property
     def gate_um2(self) -> float:
-        return self.w_um * self.l_um * self.segments
+        return self.w_um * self.l_um * self.segments * self.parallel
 
 
 def mos_table() -> dict[str, Mos]:
@@ -112,25 +139,24 @@ def mos_table() -> dict[str, Mos]:
         "MPO": Mos(w_um=UNIT_W_UM, role="mirror into R3 and VREF", **unit),
         "MP0": Mos(w_um=UNIT_W_UM * SHARES["mp0"], role="diode that sets VBP, load of the second stage", **unit),
         "MPT": Mos(w_um=UNIT_W_UM * SHARES["tail"], role="first-stage tail", **unit),
-        "MPBA": Mos(w_um=UNIT_W_UM * SHARES["bias"], role="upper diode of the cascode bias", **unit),
-        "MPBC": Mos(PMOS, CASCODE_W_UM, UNIT_L_UM, 1, "lower diode of the cascode bias, sets VBC"),
-        "MCA": Mos(PMOS, CASCODE_W_UM, UNIT_L_UM, 1, "cascode of MPA"),
-        "MCB": Mos(PMOS, CASCODE_W_UM, UNIT_L_UM, 1, "cascode of MPB"),
-        "MCO": Mos(PMOS, CASCODE_W_UM, UNIT_L_UM, 1, "cascode of MPO"),
+        "MCA": Mos(PMOS, CASCODE_W_UM, UNIT_L_UM, 1, "cascode of MPA, gate on VSS"),
+        "MCB": Mos(PMOS, CASCODE_W_UM, UNIT_L_UM, 1, "cascode of MPB, gate on VSS"),
+        "MCO": Mos(PMOS, CASCODE_W_UM, UNIT_L_UM, 1, "cascode of MPO, gate on VSS"),
         "MI1": Mos(PMOS, PAIR_W_UM, PAIR_L_UM, 1, "input device on node A"),
         "MI2": Mos(PMOS, PAIR_W_UM, PAIR_L_UM, 1, "input device on node B"),
         "ML1": Mos(NMOS, LOAD_W_UM, UNIT_L_UM, LOAD_SEGMENTS, "diode of the first-stage load"),
         "ML2": Mos(NMOS, LOAD_W_UM, UNIT_L_UM, LOAD_SEGMENTS, "output of the first-stage load"),
-        "MA5": Mos(NMOS, 12.0, 20.0, 1, "second stage, sinks the current of MP0"),
-        "MNB": Mos(NMOS, LOAD_W_UM, UNIT_L_UM, LOAD_SEGMENTS, "sink of the cascode bias, a copy of ML1"),
-        "MSN": Mos(NMOS, 0.42, 20.0, 4, "start-up from VBP to VSS, gate on VBC"),
+        "MA5": Mos(NMOS, MA5_W_UM, UNIT_L_UM, LOAD_SEGMENTS, "second stage, sinks the current of MP0"),
+        "MSF": Mos(PMOS, FLOOR_W_UM, UNIT_L_UM, FLOOR_SEGMENTS, "first-stage floor from VDD into the tail, gate on VSS"),
+        "MSN": Mos(NATIVE, NATIVE_W_UM, NATIVE_L_UM, 1, "start-up from VBP into node A, gate on VSS",
+                   NATIVE_PARALLEL),
     }
 
 
 def cap_table() -> dict[str, dict]:
     """Return the capacitors of bgr500, keyed by schematic name, with the net on each plate."""
-    return {"CC": {"device": MIM, "w_um": CC_SIDE_UM, "l_um": CC_SIDE_UM, "c0": "NO", "c1": "VBP",
-                   "role": "Miller capacitor across MA5"}}
+    return {"CC": {"device": MIM, "w_um": CC_SIDE_UM, "l_um": CC_SIDE_UM, "c0": "NCC", "c1": "VBP",
+                   "role": "Miller capacitor across MA5, in series with RZ from NO"}}
 
 
 def mim_farads(w_um: float, l_um: float) -> float:
@@ -274,20 +300,21 @@ def pick_r2(rows: list[dict[str, str]], corners: int = 5) -> tuple[int, dict[int
 
 # Start-up study table
 
-def startup_budget(path: Path | None = None, connection: str = STARTUP_CONNECTION) -> dict[str, float]:
-    """Return MSN's worst running current and share of MP0, and its zero-state pull at ss_cold and 3.0 V."""
+def startup_budget(path: Path | None = None, variant: str = STARTUP_VARIANT) -> dict[str, float]:
+    """Return the worst running currents of MSN and the floor, MSN's share of MP0, and its zero-state pull at ss_cold and 3.0 V."""
     path = Path(path or STARTUP_TABLE)
     if not path.is_file():
         raise SizingError(f"no start-up study table at {path}; run make startup-study")
     rows = [row for row in csv.DictReader(line for line in path.read_text().splitlines() if not line.startswith("#"))
-            if row.get("connection") == connection]
+            if row.get("variant") == variant]
     if not rows:
-        raise SizingError(f"the start-up study table {path} has no rows of the connection {connection}")
+        raise SizingError(f"the start-up study table {path} has no rows of the variant {variant}")
 
     # Read every figure as a number
     try:
         points = [(row["corner"], float(row["vdd"]), float(row["msn_run_na"]), float(row["mp0_na"]),
                    float(row["msn_zero_na"])) for row in rows]
+        floor = max(float(row["floor_run_na"]) for row in rows)
     except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"the start-up study table {path} has a garbled row: {error}") from error
     if any(mp0 <= 0 for _, _, _, mp0, _ in points):
@@ -304,7 +331,8 @@ def startup_budget(path: Path | None = None, connection: str = STARTUP_CONNECTIO
     if share >= MSN_SHARE_OF_MP0_MAX:
         raise SizingError(f"MSN's running current reaches {share:.3f} of MP0's in the start-up study, "
                           f"not below {MSN_SHARE_OF_MP0_MAX}")
-    return {"msn_running_worst_na": running, "msn_share_of_mp0_worst": share, "msn_pull_ss_cold_na": pull[0]}
+    return {"msn_running_worst_na": running, "msn_share_of_mp0_worst": share, "msn_pull_ss_cold_na": pull[0],
+            "floor_running_worst_na": floor}
 
 
 # Mismatch of VREF from the sensitivity table
@@ -392,8 +420,8 @@ def kit_mismatch(folder: Path | None = None) -> dict[str, dict[str, float]]:
     global_path = folder / KIT_GLOBAL
 
     # Read the MOS and resistor coefficients
-    kit = {"mos": {device: _kit_number(texts[KIT_GLOBAL], f"sw_mm_vth0_{device}", global_path)
-                   for device in (PMOS, NMOS)},
+    kit = {"mos": {device: _kit_number(texts[KIT_GLOBAL], f"sw_mm_vth0_{name}", global_path)
+                   for device, name in MOS_COEFFICIENTS.items()},
            "resistor": {"sky130_fd_pr__res_xhigh_po": _kit_number(texts[KIT_GLOBAL], "sw_mm_sky130_fd_pr__res_xhigh_po",
                                                                   global_path)}}
 
@@ -445,7 +473,7 @@ def group_of(row: dict) -> str:
 def _valid_device(kind: str, device: str, w_um: float) -> bool:
     """Tell whether a device is one that the kind's kit coefficient covers."""
     if kind == "mos":
-        return device in (PMOS, NMOS)
+        return device in MOS_COEFFICIENTS
     if kind == "resistor":
         match = XHIGH_PO.fullmatch(device)
         return bool(match) and abs(float(f"{match[2]}.{match[3]}") - w_um) < 1e-9
@@ -608,12 +636,21 @@ def check_ratio(n: int) -> int:
 
 
 def total_share() -> float:
-    """Return the supply current in units of one branch current."""
+    """Return the supply current that the request is split into, in units of one branch current."""
+    return 3 + sum(SHARES.values()) + FLOOR_SHARE
+
+
+def copies_share() -> float:
+    """Return the current of the mirror and its copies, in units of one branch current."""
     return 3 + sum(SHARES.values())
 
 
-def bgr500(n: int = 8, iq: float = 2e-6, r2b_units: int | None = None) -> dict:
-    """Size bgr500 for a PNP ratio n and a requested typical supply current iq (A)."""
+def bgr500(n: int = 8, iq: float = 2e-6, r2b_units: int | None = None, estimates: bool = True) -> dict:
+    """Size bgr500 for a PNP ratio n and a requested typical supply current iq (A).
+
+    With estimates False it returns the devices alone, for the start-up study, which draws the schematic
+    before its own table exists.
+    """
     check_ratio(n)
     if not iq > 0:
         raise SizingError(f"the requested supply current {iq} A must be positive")
@@ -645,25 +682,27 @@ def bgr500(n: int = 8, iq: float = 2e-6, r2b_units: int | None = None) -> dict:
     point = core_point(27, resistances(units, unit_ohms), n)
     units["R3"] = round(VREF_TARGET_V / (point["branch_a"] * unit_ohms))
 
-    estimates = _estimates(n, units, length, unit_ohms, currents)
-    if estimates["iq_ua"]["worst_declared"] > IQ_WORST_CAP_A * 1e6 or estimates["iq_ua"]["worst_simulated"] > IQ_WORST_CAP_A * 1e6:
+    found = _estimates(n, units, length, unit_ohms, currents) if estimates else None
+    if found and (found["iq_ua"]["worst_declared"] > IQ_WORST_CAP_A * 1e6 or found["iq_ua"]["worst_simulated"] > IQ_WORST_CAP_A * 1e6):
         raise SizingError(f"a request of {iq * 1e6:.3g} uA gives a worst supply current of "
-                          f"{estimates['iq_ua']['worst_declared']:.3g} uA with the declared resistor TC, over the "
+                          f"{found['iq_ua']['worst_declared']:.3g} uA with the declared resistor TC, over the "
                           f"{IQ_WORST_CAP_A * 1e6:.3g} uA that the sizing allows under the 3 uA row")
 
-    return {
+    sized = {
         "block": "bgr500",
         "request": {"n": n, "iq_a": iq},
         "currents_a": currents,
         "pnp": {"device": "sky130_fd_pr__pnp_05v5_W3p40L3p40", "q1_units": 1, "q2_units": n},
         "resistors": {"device": RESISTOR, "width_um": RESISTOR_WIDTH_UM, "unit_length_um": length,
-                      "unit_ohms": round(unit_ohms, 1), "units": units,
+                      "unit_ohms": round(unit_ohms, 1), "units": units, "nulling_units": RZ_UNITS,
                       "r2b_formula_units": formula, "r2b_sweep_worst_ppm": {str(k): round(v, 2) for k, v in sorted(sweep_worst.items())}},
         "mos": {name: {"device": mos.device, "w_um": round(mos.w_um, 3), "l_um": mos.l_um, "segments": mos.segments,
-                       "role": mos.role} for name, mos in mos_table().items()},
+                       "parallel": mos.parallel, "role": mos.role} for name, mos in mos_table().items()},
         "caps": cap_table(),
-        "estimates": estimates,
     }
+    if found:
+        sized["estimates"] = found
+    return sized
 
 
 def _units(r2b_units: int) -> dict[str, int]:
@@ -689,7 +728,7 @@ def formula_r2(n: int, unit_ohms: float) -> int:
 def _estimates(n, units, length, unit_ohms, currents) -> dict:
     """Return the VREF, TC, supply-current and start-up estimates."""
     mos = mos_table()
-    share = total_share()
+    share = copies_share()
 
     # VREF and TC at nominal resistance
     point = core_point(27, resistances(units, unit_ohms), n)
@@ -710,10 +749,11 @@ def _estimates(n, units, length, unit_ohms, currents) -> dict:
                 total = share * branch + (leakage_125 if temp == 125 else 0.0)
                 worst[view] = max(worst[view], total)
 
-    # MSN's running current, a line of the supply budget although it flows inside MP0's current
+    # Running currents of MSN and the floor, each a line of the supply budget
     budget = startup_budget()
     msn_a = budget["msn_running_worst_na"] * 1e-9
-    worst = {view: value + msn_a for view, value in worst.items()}
+    floor_a = budget["floor_running_worst_na"] * 1e-9
+    worst = {view: value + msn_a + floor_a for view, value in worst.items()}
 
     # Charge on VBP, the mirror gates and the Miller capacitor with NO held still
     on_vbp = ("MPA", "MPB", "MPO", "MP0", "MPT")
@@ -731,7 +771,8 @@ def _estimates(n, units, length, unit_ohms, currents) -> dict:
         "iq_ua": {"typical": round(share * point["branch_a"] * 1e6, 4),
                   "worst_simulated": round(worst["simulated"] * 1e6, 4),
                   "worst_declared": round(worst["declared"] * 1e6, 4),
-                  "leakage_125c": round(leakage_125 * 1e6, 4), "msn_running_worst": round(msn_a * 1e6, 4)},
+                  "leakage_125c": round(leakage_125 * 1e6, 4), "msn_running_worst": round(msn_a * 1e6, 4),
+                  "floor_running_worst": round(floor_a * 1e6, 4)},
         "startup": {"vbp_gate_pf": round(gate_f * 1e12, 3), "miller_pf": round(miller_f * 1e12, 3),
                     "charge_pc": round(charge * 1e12, 3), "time_us_at_150na": round(charge / STARTUP_PULL_A * 1e6, 1),
                     "msn_pull_ss_cold_na": round(budget["msn_pull_ss_cold_na"], 3),

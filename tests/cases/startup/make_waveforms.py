@@ -47,3 +47,11 @@ write("small_then_large.txt", "out at 510 mV at 20 us, overshoots to 600 mV at 7
       "back in the band at 79.5 us, figure 69.5 us",
       [(0.0, 0.0), (RAMP_S, 0.5), (20e-6, 0.51), (25e-6, 0.5), (60e-6, 0.5), (70e-6, 0.6), (80e-6, 0.5)]
       + flat(80e-6, 0.5))
+
+# Hold test: VREF rises straight from 0 V at 0 us to 500 mV at 100 us, so it crosses 450 mV at 90 us
+write("hold_crosses_at_90us.txt", "rises to 500 mV at 100 us, crosses 450 mV at 90 us",
+      [(0.0, 0.0), (100e-6, 0.5), (5e-3, 0.5)])
+
+# Hold test: VREF creeps up to 449 mV and never reaches 450 mV
+write("hold_never_crosses.txt", "rises to 449 mV and stays there, never crosses 450 mV",
+      [(0.0, 0.0), (1e-3, 0.449), (5e-3, 0.449)])

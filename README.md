@@ -58,7 +58,7 @@ Other ratios that fill an odd square of 3 x 3 or more are drawn the same way. A 
 
 ## bgr500 sizing and schematic
 
-bgr500 is the current-mode bandgap of the reference paper (A Triple-Mode DC-DC Buck Converter with DPSS Function, section III.2). A cascoded PMOS mirror feeds equal currents into node A (Q1 and R2A), node B (R1 into the eight Q2 units, and R2B) and R3, whose top is VREF. A two-stage amplifier holds A equal to B and drives the mirror's gate line VBP. `doc/bgr500_sizing.rst` gives the design, its currents and unit counts, and every DC row at every corner.
+bgr500 is the current-mode bandgap of the reference paper (A Triple-Mode DC-DC Buck Converter with DPSS Function, section III.2). A cascoded PMOS mirror feeds equal currents into node A (Q1 and R2A), node B (R1 into the eight Q2 units, and R2B) and R3, whose top is VREF. The cascode gates sit on VSS. A two-stage amplifier holds A equal to B and drives the mirror's gate line VBP. Its tail is a mirror copy with a floor, a long PMOS with its gate on VSS, and its Miller capacitor sits behind a nulling resistor. The start-up device MSN is a native NMOS from VBP into node A with its gate on VSS, which is off once A sits at VEB. `doc/bgr500_startup.rst` gives the start-up design and its study. `doc/bgr500_sizing.rst` gives the design, its currents and unit counts, and every DC row at every corner.
 
 | port | direction | level |
 |---|---|---|
@@ -76,12 +76,12 @@ You size the block and draw its schematic with these commands.
 | `make schematic-bgr500` | draws `xschem/bgr500.sch` from the sizing JSON | by hand after a sizing change, then commit the schematic |
 | `make probe-tables` | measures one resistor unit against length and one PNP's VEB against current and temperature, into `gadmo/sizing/tables/` | by hand, then commit the tables |
 | `make sweep-tables` | sweeps the R2B count of the schematic at all five corners through the tc and rtc benches, into `gadmo/sizing/tables/bgr500_r2_sweep.csv` | by hand after a change of unit length or design, then commit the table |
-| `make startup-study` | measures MSN's current in the zero state, the dead zone and running, and both start-up figures, for each studied connection at all five corners and both supply ends, then the mismatch start-up rows at ss_cold, into `gadmo/sizing/tables/bgr500_startup_*.csv` | by hand after a change of the core or of MSN, then commit the tables |
+| `make startup-study` | runs every studied core (the first schematic, three attempts and the chosen design) as a whole netlist: both start-up figures at the 15 points of the rows, the hold test at the five corners, the start-up device's current in the zero state, the dead zone and running, the floor's current, phase margin at ss_cold and ff_hot, `psrr_1k`, VREF and supply current, capacitor and resistor area, the fast-ramp waveforms at tt and ss_cold, then the mismatch start-up rows at ss_cold of the chosen core with and without MSN, into `gadmo/sizing/tables/bgr500_startup_*.csv` | by hand after a change of the core or of MSN, then commit the tables |
 | `make mismatch-tables` | steps every matched device, resistor string and PNP of the schematic at all five corners, then runs signoff's 50-sample Monte Carlo of the op bench and a resistor-only one at tt, into `gadmo/sizing/tables/bgr500_sensitivity.csv` and `bgr500_mismatch_mc*.csv` | by hand after any change of the schematic, then commit the tables. A test fails while they are stale |
 | `make nodeset` | solves the op deck at tt on the schematic and writes every node's voltage into the `.nodeset` block of the op, tc, line, psrr, noise and loop decks | by hand after a change of the schematic, then commit the decks |
 | `make loop-study` | runs the broken-loop AC run for a sweep of CC and at every corner, and the port bench, into `doc/bgr500_loop_tables.rst` | by hand after a change of the loop, then commit the report |
 
-The sizing refuses an N that the PNP array cannot place as a common centroid (N + 1 must be an odd square), a request whose worst supply-current estimate exceeds 2.7 uA, a sweep table made for another unit length, a start-up study in which MSN's running current reaches a quarter of MP0's, and a design whose VREF mismatch sigma, estimated from the sensitivity table, exceeds 3.0 mV at any corner. `doc/bgr500_matching.rst` gives the matching, the compensation, the supply rejection and the noise. `tests/test_schematics.py` fails when the committed schematic is not the one the sizing draws, and holds every device size of its netlist equal to the sizing.
+The sizing refuses an N that the PNP array cannot place as a common centroid (N + 1 must be an odd square), a request whose worst supply-current estimate exceeds 2.7 uA, a sweep table made for another unit length, a start-up study in which MSN's running current reaches a quarter of MP0's or MSN has no pull in the zero state, and a design whose VREF mismatch sigma, estimated from the sensitivity table, exceeds 3.0 mV at any corner. `doc/bgr500_matching.rst` gives the matching, the compensation, the supply rejection and the noise. `tests/test_schematics.py` fails when the committed schematic is not the one the sizing draws, and holds every device size of its netlist equal to the sizing.
 
 ## bgr500 benches
 
@@ -97,6 +97,8 @@ The sizing refuses an N that the PNP array cannot place as a common centroid (N 
 | noise | `benches/bgr500_noise.sp` (output noise of VREF from 0.1 to 10 Hz, 20 points a decade), then `gadmo bench noise` | `vn_uvrms`, the root of the integrated squared density, and ngspice's own integral `vn_ngspice_uvrms`, which must lie within 1% of it. No figure when any device's noise contribution is negative |
 
 The start-up figure is the time from the end of the ramp to the last entry of VREF into the 1% band around its value 300 us later. It is 0 when VREF is inside the band at the end of the ramp, and 300 us when VREF at the end of the window lies outside 450 to 550 mV, so a core that never started fails the row. The deck writes VREF of both transients with `wrdata`, and `gadmo bench startup` reads them. A waveform that is missing, garbled or ends before the window does fails the run. `doc/bgr500_startup.rst` is the start-up study, and `make startup-study` runs it again outside CI.
+
+The study's hold test holds VDD at the corner's supply, starts VBP at VDD and every other node at 0 V (`uic`), and gives the time for VREF to reach 450 mV (`startup.hold_us`). Its design target is 100 us at every corner.
 
 ngspice drops the temperature coefficients that the kit declares for the xhigh_po body. The rtc bench reads them from the kit at run time and lengthens every unit by 1 + tc1 dT + tc2 dT^2 at each temperature. A run whose VREF lies outside 0.4 to 0.6 V at any point is void and prints no figure, so a dead core never passes a row.
 
