@@ -80,7 +80,7 @@ sweep-tables: prims
 schematic-bgr500: sizing
 	$(GADMO) schematic bgr500 --sizing build/bgr500.sizing.json --out xschem/bgr500.sch
 
-# Start-up study of the MSN connections at every corner, outside CI: run by hand and commit the tables
+# Start-up study of the core variants at every corner, outside CI: run by hand and commit the tables
 startup-study: build
 	$(PYTHON) probes/startup_study.py
 

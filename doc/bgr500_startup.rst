@@ -87,9 +87,9 @@ commit that brings this note, unless a row names another run.
      - 2500 and 9023 um2
 
 The ramp figures of every point are in ``bgr500_startup_ramps.csv``. The 50 mismatch samples at ss_cold
-are in ``bgr500_startup_samples.csv``. A ``signoff sim signoff/bgr500.toml startup --corner ss_cold
---schematic`` of the chosen design at R2B = 87, run before the R2 sweep, gave 58.5 to 59.1 us on the
-10 us ramp and 18.7 to 19.4 us on the 1 ms ramp for all 50 samples.
+(``bgr500_startup_samples.csv``, from ``signoff sim`` inside the study) all start: the chosen design
+gives at most 59.35 us on the 10 us ramp and 19.84 us on the 1 ms ramp, and the core without MSN
+58.95 and 19.90 us.
 
 MSN's numbers, at each corner's temperature and both supply ends (``bgr500_startup_study.csv``):
 

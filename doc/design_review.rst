@@ -170,8 +170,8 @@ schematic). The start-up redesign answers the first three.
      - The start-up rows on the schematic at 15 points and with 50 samples at ss_cold, and the start-up
        study of the attempts (``doc/bgr500_startup.rst``)
      - Met on the schematic. Cascode gates on VSS, MA5 matched to the load, a first-stage floor and a
-       nulled Miller capacitor give 15 of 15 points, worst 81.96 us, and all 50 samples (58.5 to
-       59.1 us in a ``signoff sim`` at R2B = 87). Two of the three attempts ran as prototype decks
+       nulled Miller capacitor give 15 of 15 points, worst 81.96 us, and all 50 samples within
+       59.35 us (``make startup-study``). Two of the three attempts ran as prototype decks
        only, listed as ``tests:startup_study_attempts``
    * - T2
      - The zero state holds for milliseconds with VDD held
