@@ -178,7 +178,7 @@ def test_estimate_just_under_the_target_passes(tmp_path):
 def test_kit_coefficients_are_those_of_the_kit():
     kit = sizing.kit_mismatch()
     print(kit)
-    assert kit["mos"] == {sizing.PMOS: 1.2e-2, sizing.NMOS: 8.2e-3}
+    assert kit["mos"] == {sizing.PMOS: 1.2e-2, sizing.NMOS: 8.2e-3, sizing.NATIVE: 6.0e-3}
     assert kit["resistor"] == {"sky130_fd_pr__res_xhigh_po": 4.64e-2}
     assert kit["pnp_is"][sizing.PNP] == pytest.approx(0.13 * 1.662e-2)
     assert kit["pnp_bf"][sizing.PNP] == pytest.approx(0.45 * 5.537e-2)

@@ -56,10 +56,16 @@ def test_tc_estimate_agrees_with_the_schematic(design, simulated):
 
 
 def test_declared_tc_estimate_tilts_the_same_way_as_the_rtc_bench(design):
-    # Hold the sign of the declared TC's effect: it lowers the box of this sizing, as the rtc bench shows
+    # Take the tc and rtc boxes of the chosen count at tt from the committed sweep of the schematic
     estimates = design["estimates"]["tc_ppm"]
-    print(f"box {estimates['simulated']} ppm/C as simulated, {estimates['declared']} ppm/C declared")
-    assert estimates["declared"] < estimates["simulated"]
+    count = design["resistors"]["units"]["R2B"]
+    _, rows = sizing.read_sweep()
+    boxes = {row["view"]: float(row["box_ppm"]) for row in rows if int(row["r2b_units"]) == count and row["corner"] == "tt"}
+    print(f"estimate {estimates['simulated']} ppm/C as simulated, {estimates['declared']} ppm/C declared; "
+          f"schematic at R2B = {count}: {boxes}")
+
+    # Hold the sign of the declared TC's effect to the benches'
+    assert (estimates["declared"] > estimates["simulated"]) == (boxes["declared"] > boxes["simulated"])
 
 
 # Hand checks
