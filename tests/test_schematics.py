@@ -109,17 +109,14 @@ def test_sizing_with_a_capacitor_of_another_kind_fails(design):
         schematics.bgr500(broken)
 
 
-def test_sizing_with_segments_and_parallel_devices_fails(design):
+@pytest.mark.parametrize("key, value, message", [
+    ("segments", 2, "segments or parallel devices"),
+    ("device", "sky130_fd_pr__nfet_03v3_nvt", "no symbol"),
+])
+def test_start_up_device_that_cannot_be_drawn_fails(design, key, value, message):
     broken = copy.deepcopy(design)
-    broken["mos"]["MSN"]["segments"] = 2
-    with pytest.raises(schematics.SchematicError, match="segments or parallel devices"):
-        schematics.bgr500(broken)
-
-
-def test_sizing_with_an_unknown_mos_device_fails(design):
-    broken = copy.deepcopy(design)
-    broken["mos"]["MSN"]["device"] = "sky130_fd_pr__nfet_03v3_nvt"
-    with pytest.raises(schematics.SchematicError, match="no symbol"):
+    broken["mos"]["MSN"][key] = value
+    with pytest.raises(schematics.SchematicError, match=message):
         schematics.bgr500(broken)
 
 
