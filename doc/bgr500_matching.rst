@@ -30,16 +30,18 @@ put 4.8 mV of it in the input pair (40/8), 4.5 mV in the first-stage load (4/20)
 (three segments of 12/20), which is design review R4. The offset of the pair reaches VREF about
 5 times over, because it adds to the 54 mV of VT ln 8 across R1.
 
-The resize keeps the gate area on VBP and changes what each device is made of.
+The resize kept the gate area on VBP and changed what each device is made of. The start-up redesign
+that followed (``doc/bgr500_startup.rst``) kept these sizes, removed the cascode bias branch and
+changed the compensation.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - Before
+     - First schematic
      - Now
      - Why
-   * - MPA, MPB, MPO (and MP0, MPT, MPBA as their shares)
+   * - MPA, MPB, MPO (and MP0, MPT as their shares)
      - 3 series segments of 12/20
      - 6 series segments of 6/20
      - at the same gate area the overdrive doubles, so the current sigma halves
@@ -47,14 +49,14 @@ The resize keeps the gate area on VBP and changes what each device is made of.
      - 40/8
      - 100/20
      - the offset falls as the root of the area
-   * - ML1, ML2, MNB
+   * - ML1, ML2
      - 4/20
      - 6 series segments of 4/20
      - the load's transconductance falls and its area grows
    * - CC
-     - 32 x 32 um MiM (2.07 pF)
-     - 68 x 68 um MiM (9.29 pF)
-     - 60 degrees of margin at ss_cold and ff_hot, see below
+     - 32 x 32 um MiM (2.07 pF) from NO
+     - 50 x 50 um MiM (5.03 pF) behind 32 unit resistors (1.18 Mohm) from NO
+     - the loop study below
 
 The series segments of one device do not share its sensitivity equally. The segment at the drain
 end, which carries the saturated part of the channel, holds more than the others (MPB_5 leads the
@@ -78,24 +80,25 @@ body's set to 0 in a copy of the kit's global parameters.
 
 .. include:: bgr500_matching_tables.rst
 
-The committed tables come from a run of ``make mismatch-tables`` after the decks gained the full
-nodeset and before they gained the 1e15 ohm shunt (see the sigma row below). Its Monte Carlo voided 3
-samples at ss_cold and 1 at fs_cold on the resistor model's overflow, where ``signoff run`` now voids
-none. A rerun with the shunt stops at tt, where the sensitivity step run starts 6 uV from signoff's
-nominal op against the 2 uV that the generator allows, and at ff_hot, where the step run, started
-from the base point's full nodeset, settled at VREF = 1.43 V (``tests:mismatch_tables_rerun``).
+The committed tables come from ``make mismatch-tables`` on the schematic of this commit, in 494 s on
+3 cores, and no sample of its Monte Carlo is void. Its first rerun on the redesign stopped at tt,
+where the sensitivity run, started from the base point's full nodeset, settled at VREF = 0.3858 V.
+A nodeset on both ends of each inserted 0 V source caused it. With those far ends left out of the
+nodeset, every corner's base point lands within 2 uV of signoff's nominal op, and each corner's 192
+steps take 30 to 42 s where they took 7 minutes.
 
-The estimate lies 4 to 6% below the Monte Carlo at every corner. Two tests hold them together.
-``tests/test_matching.py`` compares the estimate at tt with the 50-sample sigma of the same netlist
-within 25%, and the resistor share with the resistor-only Monte Carlo within 25% (design review
-B1). A third test fails when any of the three tables was made from another netlist than the one the
-build draws.
+The estimate lies 1.2 to 6.1% above the Monte Carlo at every corner, and the input pair leads the
+budget at tt with 1.98 mV, followed by the B mirror (1.09 mV) and the first-stage load (0.94 mV). Two
+tests hold the estimate and the Monte Carlo together. ``tests/test_matching.py`` compares the
+estimate at tt with the 50-sample sigma of the same netlist within 25%, and the resistor share with
+the resistor-only Monte Carlo within 25% (design review B1). A third test fails when any of the three
+tables was made from another netlist than the one the build draws.
 
 The sigma row
 -------------
 
-``signoff run signoff/bgr500.toml`` meets ``vref_sigma`` on the schematic at every corner, with no
-void sample.
+``signoff run signoff/bgr500.toml`` in the 2-core clean-clone CI run of commit 0153c99 meets
+``vref_sigma`` on the schematic at every corner, with no void sample.
 
 .. list-table::
    :header-rows: 1
@@ -107,14 +110,13 @@ void sample.
      - sf_hot
      - fs_cold
    * - VREF sigma of 50 samples (mV)
-     - 2.90
-     - 2.98
-     - 3.02
-     - 3.02
-     - 2.99
+     - 2.72
+     - 2.89
+     - 2.70
+     - 2.73
+     - 2.89
 
-The row's limit is 4 mV. The worst corner is 24% under it, and the sigma is about 1% over the plan's
-3.0 mV design target at ff_hot and sf_hot.
+The row's limit is 4 mV. The worst corner is 28% under it and under the plan's 3.0 mV design target.
 
 Three changes to the decks were needed before every sample gave a figure. Each is in the op, tc,
 line, psrr, noise and loop decks.
@@ -132,10 +134,10 @@ line, psrr, noise and loop decks.
      - with the full set, 4 of the 250 samples still overflowed. With 1e15 and with 1e16 ohm those
        samples gave the same VREF and supply current to six digits
    * - the operating point taken again by ``optran`` when the first one lies outside 0.4 to 0.6 V
-     - at ss_cold the zero state is a DC solution (``tests:bgr500_zero_state``). With the partial
-       nodeset 8 of 50 samples of a ``signoff sim`` of the op bench settled there, although those
-       samples start on the 1 ms ramp, and with the full one, 1 of 50 (sample 42 in ``signoff run
-       signoff/bgr500.toml``). A run that still lands outside the band is void as before
+     - on the resized schematic the zero state was a DC solution at ss_cold. With the partial
+       nodeset 8 of 50 samples of a ``signoff sim`` of the op bench on the resized schematic of commit
+       36d954b settled there, although those samples start on the 1 ms ramp, and with the full one, 1
+       of 50. A run that still lands outside the band is void as before
 
 ``optran`` ramps the sources from zero over 500 us and keeps the state 1.5 ms later as the operating
 point. At tt that state gave the op's VREF exactly and its supply current within 0.01%, where 500 us
@@ -170,9 +172,18 @@ The break on the mirror gate line keeps the local loop of MA5 through CC inside 
 first try broke the loop at the gate of MA5 instead, and that break read the local loop as well,
 which gave margins above 100 degrees for any CC above 4 pF.
 
-The broken-loop run sized CC. At 68 x 68 um (9.29 pF) it gives 60.4 degrees at ss_cold and 65.6 at
-ff_hot, and the stretch row ``loop_pm`` of the port bench reads 57.5 to 74.1 degrees at the five
-corners in ``signoff run signoff/bgr500.toml``, worst at fs_cold.
+The broken-loop run sized the compensation. ``make loop-study`` sweeps the side of CC with the 32
+units of RZ, and the units of RZ with the 50 x 50 um CC, at ss_cold, ff_hot and fs_cold, the three
+corners where the margin is least. Without RZ the 50 x 50 um capacitor leaves 22.6 degrees at fs_cold.
+At fs_cold the margin grows with RZ up to 40 units and falls beyond, where the crossover moves out
+(23.2 kHz at 32 units, 31.2 kHz at 48). The chosen 32 units give 54.8 to 69.3 degrees at the five
+corners.
+
+The stretch row ``loop_pm`` reads the port bench, which gives a figure only at ff_hot (64.1 degrees)
+and sf_hot (73.9 degrees) in the 2-core CI run of commit 0153c99. At tt its 1 nA step moves VBP by
+only 0.49 mV, under the bench's demand of 1000 times the noise floor. At ss_cold and fs_cold the
+bench's three-mode reading of the nulled loop leaves 16.0 to 16.8% of the response unexplained, and
+it gives no figure (``tests:loop_bench_nulled_loop``).
 
 .. list-table::
    :header-rows: 1
@@ -183,38 +194,34 @@ corners in ``signoff run signoff/bgr500.toml``, worst at fs_cold.
      - ff_hot
      - sf_hot
      - fs_cold
-   * - ``loop.pm_deg`` (deg)
-     - 66.0
+   * - broken-loop margin, ``make loop-study`` (deg)
+     - 64.4
+     - 69.3
+     - 61.8
+     - 69.4
+     - 54.8
+   * - ``loop.pm_deg`` of the port bench (deg)
+     - no figure
+     - no figure
      - 64.1
-     - 70.3
-     - 74.1
-     - 57.5
-
-The port bench reads 2 to 5 degrees more than the broken-loop run at the same corner (the table
-below), and its crossover 21 to 29% higher, since its two-pole model leaves out the loop's higher
-poles.
+     - 73.9
+     - no figure
 
 .. include:: bgr500_loop_tables.rst
 
 ``tests/test_openloop.py`` holds the double injection to model loops of known margin within 0.5
-degrees, shows that the voltage injection alone reads a loop that never crosses 1 when the driver has
-1 Mohm of output resistance, and runs the port bench against the broken-loop run at ss_cold, which
-must agree within 10 degrees. ``tests/test_loop.py`` holds the step fit to generated responses of
-known loops, a case on each side of 45 degrees among them.
-
-A larger CC pulls more of the start-up ramp into NO, and the start-up charge of VBP grows from 10.9
-to 18.1 pC (``gadmo size bgr500``). In ``signoff run signoff/bgr500.toml``
-``startup_1ms`` stays met (18.7 to 51.6 us at the 15 points) and so does ``startup_1ms_mc`` (20.9 to
-21.7 us in the 50 samples). After the 10 us ramp the core now starts at 9 of the 15 points and in all
-50 ss_cold samples, against 4 points and no sample with the 2 pF capacitor, but only ``sf_hot`` at
--40 C meets 100 us (88.3 us). The samples take 198 to 256 us, and both 10 us rows stay listed as out of
-reach with one start-up device.
+degrees, and shows that the voltage injection alone reads a loop that never crosses 1 when the driver
+has 1 Mohm of output resistance. Its comparison of the port bench with the broken-loop run at
+ss_cold is a listed strict xfail, since the port bench refuses that corner. ``tests/test_loop.py``
+holds the step fit to generated responses of known loops, a case on each side of 45 degrees among
+them, and loops with a zero.
 
 Supply rejection
 ----------------
 
-``signoff run signoff/bgr500.toml`` prints ``psrr.psrr_1k_db`` of 15.3 to 19.2 dB at the five
-corners, under the 40 dB of the stretch row ``psrr_1k``.
+``signoff run signoff/bgr500.toml`` in the 2-core clean-clone CI run of commit 0153c99 prints
+``psrr.psrr_1k_db`` of 21.4 to 27.9 dB at the five corners, under the 40 dB of the stretch row
+``psrr_1k``.
 
 .. list-table::
    :header-rows: 1
@@ -225,30 +232,40 @@ corners, under the 40 dB of the stretch row ``psrr_1k``.
      - ff_hot
      - sf_hot
      - fs_cold
+   * - ``psrr_100_db`` (dB)
+     - 44.3
+     - 43.8
+     - 44.5
+     - 41.3
+     - 47.8
    * - ``psrr_1k_db`` (dB)
-     - 17.4
-     - 16.9
-     - 17.5
-     - 15.3
-     - 19.2
+     - 24.4
+     - 23.9
+     - 24.5
+     - 21.4
+     - 27.9
+   * - ``psrr_10k_db`` (dB)
+     - 4.9
+     - 5.0
+     - 4.8
+     - 3.6
+     - 8.2
 
-The same run's ``psrr_10k_db`` lies between -3.0 and -0.6 dB, so supply ripple near the loop's
-crossover reaches VREF undamped, and slightly amplified. Filter the supply of bgr500 if your
-controller's supply carries ripple in that band.
+Supply ripple near the loop's crossover, about 10 kHz, reaches VREF with only 4 to 8 dB of
+rejection. Filter the supply of bgr500 if your controller's supply carries ripple in that band.
 
-VBP must follow VDD for the mirror currents to stay still, and CC ties it to NO, which the first
-stage holds to VSS. So the larger CC that the margin needs lets more supply ripple into the mirror
-above the loop's crossover, and the loop gain left at 1 kHz (under 20 dB at ss_cold) cannot take it
-out. The same bench, through ``signoff sim`` on copies of the netlist, gave 29.6 to 30.1 dB at tt,
-ss_cold and ff_hot on the netlist of commit a63e661 with its 2 pF, and on the resized netlist before
-the R2 count moved by one unit, 16.9 to 19.2 dB at all five corners with 9.3 pF and 20.9 to 25.1 dB
-with a 50 um capacitor and 1 Mohm in series. No compensation studied reaches the 40 dB stretch row.
+VBP must follow VDD for the mirror currents to stay still, and CC ties it through RZ to NO, which the
+first stage holds to VSS. So the capacitor that the margin needs lets supply ripple into the mirror
+above the loop's crossover, and the loop gain left at 1 kHz (about 23 dB at ss_cold) cannot take it
+out. The first schematic's 2 pF gave 29.6 to 30.1 dB at tt, ss_cold and ff_hot, and the resized
+schematic's 9.3 pF from NO gave 15.3 to 19.2 dB. No compensation studied reaches the 40 dB stretch
+row.
 
 Noise
 -----
 
-``signoff run signoff/bgr500.toml`` prints ``noise.vn_uvrms`` of 84.4 to 118.0 uV rms from 0.1 to
-10 Hz. The stretch row ``noise`` has no limit.
+The same run prints ``noise.vn_uvrms`` of 86.8 to 121.4 uV rms from 0.1 to 10 Hz. The stretch row
+``noise`` has no limit.
 
 .. list-table::
    :header-rows: 1
@@ -260,14 +277,14 @@ Noise
      - sf_hot
      - fs_cold
    * - ``vn_uvrms`` (uV rms)
-     - 93.1
-     - 99.0
-     - 84.4
-     - 118.0
-     - 85.4
+     - 96.0
+     - 102.3
+     - 86.8
+     - 121.4
+     - 88.1
 
-In a ``signoff sim`` of the noise bench at tt, Q1 gave 64% of the noise power and the eight Q2 units
-36%, almost all of it base-current flicker noise (the kit's PNP has kf = 4.9e-11, af = 1.3). The
+At tt in that run the noise post step gave Q1 63.9% of the noise power and the eight Q2 units
+35.8%, almost all of it base-current flicker noise (the kit's PNP has kf = 4.9e-11, af = 1.3). The
 post step prints the largest contributions in ``post.log``. ``tests/test_ac.py`` holds the integral
 to a hand integration of a flat spectrum, 100 nV/sqrt(Hz) from 0.1 to 10 Hz giving 0.3146 uV, so a
 wrong band or a missing square root fails.

@@ -54,8 +54,9 @@ decks run during this work and not kept.
 Results on the schematic
 ------------------------
 
-These figures come from ``make startup-study`` on the committed schematic (R2B = 89), run at the
-commit that brings this note, unless a row names another run.
+These figures come from ``make startup-study`` on the committed schematic (R2B = 89), rerun with all
+five variants after the start-up bench's steps were doubled (see The start-up bench), unless a row
+names another run.
 
 .. list-table::
    :header-rows: 1
@@ -65,11 +66,11 @@ commit that brings this note, unless a row names another run.
      - Chosen design
      - Without MSN (attempt 3)
    * - ``startup_10us``, 15 points
-     - 15 met, worst 81.96 us (fs_cold, 125 C)
-     - 15 met, worst 81.63 us
+     - 15 met, worst 82.00 us (fs_cold, 125 C)
+     - 15 met, worst 81.65 us
    * - ``startup_1ms``, 15 points
-     - 15 met, worst 39.31 us (ss_cold, 125 C)
-     - 15 met, worst 39.41 us
+     - 15 met, worst 39.28 us (ss_cold, 125 C)
+     - 15 met, worst 39.39 us
    * - hold test, tt / ss_cold / ff_hot / sf_hot / fs_cold
      - 448 / 2055 / 250 / 469 / 1320 us
      - never within 5 ms at any corner
@@ -88,8 +89,9 @@ commit that brings this note, unless a row names another run.
 
 The ramp figures of every point are in ``bgr500_startup_ramps.csv``. The 50 mismatch samples at ss_cold
 (``bgr500_startup_samples.csv``, from ``signoff sim`` inside the study) all start: the chosen design
-gives at most 59.35 us on the 10 us ramp and 19.84 us on the 1 ms ramp, and the core without MSN
-58.95 and 19.90 us.
+gives at most 59.52 us on the 10 us ramp and 19.84 us on the 1 ms ramp, and the core without MSN
+59.13 and 19.90 us. signoff's own run of the rows with the earlier 0.5 us step gave 59.35 and 19.84 us
+(2-core CI run of commit 0153c99).
 
 MSN's numbers, at each corner's temperature and both supply ends (``bgr500_startup_study.csv``):
 
@@ -130,8 +132,8 @@ The sequence on the fast ramp
 -----------------------------
 
 ``bgr500_startup_waves.csv`` gives V(VBP), V(NO), V(VBC) and V(VREF) of the 10 us ramp every 2 us up to
-150 us, then every 10 us, at tt, 27 C, and at ss_cold, -40 C, for both studied cores. VBC reads 0
-because the cascode gates sit on VSS. At ss_cold, -40 C, the chosen core has VBP at 2.12 V and NO at
+150 us, then every 10 us, at tt, 27 C, and at ss_cold, -40 C, for all five cores. VBC reads 0
+wherever the cascode gates sit on VSS. At ss_cold, -40 C, the chosen core has VBP at 2.12 V and NO at
 1.25 V at the end of the ramp, VREF rises to 0.63 V at 50 us, and it sits within 1% of 506 mV from
 about 69 us on.
 
@@ -145,11 +147,47 @@ The start-up bench
 
 ``benches/bgr500_startup.sp`` starts from all nodes at 0 V (``uic``) and ramps the supply over 10 us,
 then, after ``reset``, over 1 ms. Each transient runs 300 us past the end of its ramp, with a step of
-at most 0.5 us on the fast ramp and 1 us on the slow one. ``gadmo bench startup`` reads both
+at most 1 us on the fast ramp and 2 us on the slow one. ``gadmo bench startup`` reads both
 waveforms. The figure is the time from the end of the ramp to the last entry of VREF into the 1% band
 around its value at the end of the window. It is 0 when VREF is already in the band at the end of the
 ramp, and the window length, 300 us, when VREF at the end lies outside 450 to 550 mV, so a dead core
 fails the rows (design review R1). ``tests/test_startup.py`` holds the figure to generated waveforms.
+
+The steps were 0.5 and 1 us until the 2-core CI run of commit 0153c99 took over 60 minutes. Six decks
+of that run's ``startup`` folder were run again on one core each, once as written and once with both
+steps doubled. The figures moved by at most 0.37 us and the run time fell by up to 58%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 10 us ramp, 0.5 us / 1 us step
+     - 1 ms ramp, 1 us / 2 us step
+     - CPU time (s)
+   * - tt, 27 C
+     - 59.73 / 59.75 us
+     - 19.37 / 19.40 us
+     - 30.3 / 29.2
+   * - ff_hot, 125 C
+     - 71.58 / 71.59 us
+     - 21.88 / 21.92 us
+     - 137.0 / 78.8
+   * - sf_hot, 125 C
+     - 73.47 / 73.48 us
+     - 32.33 / 32.34 us
+     - 170.6 / 71.7
+   * - fs_cold, -40 C
+     - 68.08 / 68.45 us
+     - 13.15 / 13.22 us
+     - 21.4 / 15.6
+   * - ss_cold, 125 C
+     - 75.43 / 75.44 us
+     - 39.31 / 39.28 us
+     - 224.0 / 151.9
+   * - ss_cold, sample 1
+     - 59.02 / 59.16 us
+     - 19.40 / 19.38 us
+     - 27.9 / 18.5
 
 The hold test
 -------------
@@ -168,34 +206,52 @@ The attempts
 ------------
 
 The issue asked for at least three recorded attempts that change the core around one start-up device.
-The committed study tables hold the chosen design and attempt 3, which is the chosen design without
-MSN. The first schematic and attempts 1 and 2 ran as prototype decks during this work, with the same
-headers that ``signoff sim`` writes and the same netlist edits that ``probes/startup_study.py`` makes
-for them (``variants()``). Those decks were not kept, and the study generator was not run for these
-three variants, listed as ``tests:startup_study_attempts``. Their figures:
+``make startup-study`` builds each attempt as a netlist edit of the chosen schematic (``variants()``)
+and runs all of the study's figures for it (``bgr500_startup_variants.csv``). No run of any variant
+was void.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 46 30
+   :widths: 16 36 12 12 24
 
    * - Core
      - Change
-     - 10 us points met, prototype
+     - 10 us points met
+     - 1 ms points met
+     - Other figures
    * - first schematic
-     - cascode bias from MPBA, MPBC and MNB, MSN gated on VBC, MA5 one 12/20, CC 68 x 68 um from NO
-     - 1 of 15, dead (300 us) at tt, ff_hot and fs_cold at -40 and 27 C
+     - cascode bias from MPBA, MPBC and MNB, MSN (four 0.42/20) from VBP to VSS gated on VBC, MA5 one
+       12/20, CC 68 x 68 um from NO
+     - 1 of 15, only sf_hot, -40 C (89.6 us), dead (300 us) at tt, ff_hot and fs_cold at -40 and 27 C
+     - 15 of 15, worst 52.3 us
+     - hold test 28 to 70 us, margin 60.6 / 65.6 degrees, ``psrr_1k`` 15.0 dB
    * - attempt 1
-     - cascode gates on VSS, bias branch removed, floor as the start-up device
-     - 7 of 15, VREF overshoots to 0.8 to 2.4 V, dead at ff_hot and fs_cold, -40 C
+     - cascode gates on VSS, bias branch removed, floor as the start-up device, MA5 and CC as before
+     - 5 of 15, dead at ff_hot, -40 C, and at fs_cold, -40 and 27 C
+     - 15 of 15, worst 53.7 us
+     - hold test never within 5 ms, margin 62.1 / 67.4 degrees, ``psrr_1k`` 15.9 dB
    * - attempt 2
      - attempt 1 with CC 50 x 50 um behind 16 units (0.59 Mohm)
-     - 10 of 15, fs_cold, -40 C, dead at 38 mV; phase margin 62 to 72 degrees
+     - 9 of 15, dead at fs_cold, -40 C (35 mV)
+     - 15 of 15, worst 30.0 us
+     - hold test 4.9 ms at fs_cold, never at the other corners, margin 72.3 / 65.2 degrees,
+       ``psrr_1k`` 21.5 dB
    * - attempt 3
      - attempt 2 with MA5 as six 8/20 segments and 32 units (1.18 Mohm)
-     - 15 of 15, worst 81 us; hold test never within 5 ms
+     - 15 of 15, worst 81.65 us
+     - 15 of 15, worst 39.39 us
+     - hold test never within 5 ms, margin 69.5 / 61.9 degrees, ``psrr_1k`` 21.4 dB
    * - chosen
      - attempt 3 with the native MSN into node A
-     - 15 of 15, worst 82 us; hold test 0.25 to 2.1 ms
+     - 15 of 15, worst 82.00 us
+     - 15 of 15, worst 39.28 us
+     - hold test 0.25 to 2.1 ms, margin 69.3 / 61.8 degrees, ``psrr_1k`` 21.4 dB
+
+The margins are of the broken-loop run at ss_cold and ff_hot. The first schematic's MSN, gated on
+the cascode bias, is strong in the zero state and passes the hold test, but its fast ramp overshoots
+as section The design describes. Prototype decks run earlier in this work, with the 0.5 us step and
+not kept, had given 7 and 10 of 15 points for attempts 1 and 2. The study's own runs above replace
+those figures.
 
 Other prototype decks in the same work, also not kept: 54 units behind the 50 x 50 um capacitor gave
 14 of 15 points but -2.7 degrees at fs_cold, -40 C, and a limit cycle there. A floor with the native

@@ -22,23 +22,23 @@ First review
        ``spec:startup_1ms`` with a figure above 100 us
      - The figure is covered. ``tests/test_startup.py`` gives 0, 50 and 300 us for the three
        waveforms, 100.5 us for an entry just past the row, and fails a missing, truncated or garbled
-       waveform. The fault run is not caught: with MSN removed the Miller capacitor still starts the
-       core on the 1 ms ramp (``doc/bgr500_startup.rst``), listed in signoff/pending
+       waveform. The fault run is not caught: with MSN removed the core still starts on both ramps at
+       all 15 points (``doc/bgr500_startup.rst``), listed in signoff/pending
    * - R2
      - A mismatch sample stays in the dead zone at ss_cold
      - The live-state rule of the op, tc and line benches, and the rows ``startup_10us_mc`` and
        ``startup_1ms_mc`` with 50 samples
      - The live-state rule is built. The op, tc, line and rtc benches void a run with VREF outside 0.4
        to 0.6 V, ``tests/test_benches.py`` feeds them dead logs and ``tests/test_schematics.py`` forces
-       the schematic into the zero state. ``startup_1ms_mc`` is met on the schematic with all 50
-       samples. ``startup_10us_mc`` is not: no sample starts after the 10 us ramp, and the start-up
-       study shows one start-up device out of reach of it (signoff/pending)
+       the schematic into the zero state. Both mismatch start-up rows are met on the schematic with
+       all 50 samples, within 59.35 us after the 10 us ramp and 19.84 us after the 1 ms ramp in the
+       signoff run of commit 0153c99
    * - R3
      - The start-up budget leaves out the charge on VBP
      - ``startup_10us`` at ss_cold on the schematic, and the start-up charge printed by the sizing code
-     - The charge is covered. The sizing prints 10.88 pC and the time at 150 nA and at MSN's own pull,
-       and ``tests/test_startup.py`` holds the time at 150 nA within 35% of a simulated 1 V fall of
-       VBP. ``startup_10us`` at ss_cold is not met (300 us), listed in signoff/pending
+     - Covered. The sizing prints 13.85 pC and the time at 150 nA and at MSN's own pull, and
+       ``tests/test_startup.py`` holds the time at 150 nA within 35% of a simulated 1 V fall of VBP.
+       ``startup_10us`` is met on the schematic at all 15 points
    * - R4
      - The mismatch budget is about twice too optimistic
      - The sizing code's sigma against a 50-sample Monte Carlo of the schematic, and ``vref_sigma``
@@ -51,11 +51,10 @@ First review
    * - R5
      - The Miller capacitor leaves too little phase margin
      - The loop bench at all five corners and the stretch row ``loop_pm``
-     - Covered. The broken-loop AC run on the schematic (``make loop-study``) sized CC at 68 x 68 um
-       (9.29 pF) for 60.4 degrees at ss_cold and 65.6 at ff_hot. The signed-off ``loop`` bench reads
-       the margin through the VBP port at every corner, ``tests/test_openloop.py`` holds it within
-       10 degrees of the broken-loop run at ss_cold, and CC's charge is in the sizing's start-up
-       estimate
+     - Covered by the broken-loop run. ``make loop-study`` sized CC at 50 x 50 um (5.03 pF) behind
+       32 units of RZ for 54.8 to 69.3 degrees at the five corners. The signed-off ``loop`` bench gives
+       a figure only at ff_hot and sf_hot, since it cannot read the nulled loop at tt, ss_cold and
+       fs_cold (``tests:loop_bench_nulled_loop``). CC's charge is in the sizing's start-up estimate
    * - R6
      - ngspice drops the declared resistor TC
      - The ``rtc`` bench of ``signoff/bgr500.toml``, which gives every xhigh_po body the coefficients
@@ -170,9 +169,9 @@ schematic). The start-up redesign answers the first three.
      - The start-up rows on the schematic at 15 points and with 50 samples at ss_cold, and the start-up
        study of the attempts (``doc/bgr500_startup.rst``)
      - Met on the schematic. Cascode gates on VSS, MA5 matched to the load, a first-stage floor and a
-       nulled Miller capacitor give 15 of 15 points, worst 81.96 us, and all 50 samples within
-       59.35 us (``make startup-study``). Two of the three attempts ran as prototype decks
-       only, listed as ``tests:startup_study_attempts``
+       nulled Miller capacitor give 15 of 15 points, worst 82.00 us, and all 50 samples within
+       59.52 us (``make startup-study``). The study runs the first schematic and all three attempts
+       with the same figures, which met 1, 5, 9 and 15 of the 15 points
    * - T2
      - The zero state holds for milliseconds with VDD held
      - The hold test of the start-up study at the five corners
@@ -181,8 +180,8 @@ schematic). The start-up redesign answers the first three.
    * - T3
      - The Miller capacitor ties VBP to a VSS-held node, so ``psrr_1k`` reads 15 to 19 dB
      - ``psrr_1k`` and ``loop_pm`` at the five corners
-     - Partly met. The nulled 5.0 pF capacitor gives 21.4 dB at the worst corner and 61.8 to 69.3
-       degrees in the broken-loop run. The loop bench reads a generated loop with a zero but not the
+     - Partly met. The nulled 5.0 pF capacitor gives 21.4 dB at the worst corner and 54.8 to 69.3
+       degrees in the broken-loop run at the five corners. The loop bench reads a generated loop with a zero but not the
        schematic's at ss_cold and fs_cold, listed as ``tests:loop_bench_nulled_loop``
    * - T4
      - ``gadmo size bgr500 --n -8`` ends in a traceback

@@ -13,14 +13,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from gadmo.benches import BenchError, loop, openloop  # noqa: E402
+from gadmo.sizing import bgr500 as sizing  # noqa: E402
+from startup_study import nodeset_for  # noqa: E402
 
 NETLIST = ROOT / "build" / "xschem" / "bgr500.spice"
 RUNS = ROOT / "build" / "run" / "loop-study"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
 
-# Miller sides of the sweep, and the nulling-resistor variants, as (side in um, ohms)
-SIDES = (32, 45, 55, 64, 68, 72, 80)
-NULLED = ((50, 1e6), (40, 2e6))
+# Miller sides swept with the chosen nulling string, and unit counts swept with the chosen side
+SIDES = (40, 45, 50, 55, 60)
+UNITS = (0, 8, 16, 24, 32, 40, 48)
+SWEEP_CORNERS = ("ss_cold", "ff_hot", "fs_cold")
 
 # Frequencies of the Bode table and times of the step table after the step
 BODE_HZ = (1, 10, 100, 300, 1e3, 3e3, 1e4, 3e4, 1e5, 1e6)
@@ -35,26 +38,36 @@ def headers() -> dict[str, str]:
     return {corner: (folder / corner / "header.spice").read_text() for corner in CORNERS}
 
 
-def variant(text: str, side: float, ohms: float = 0.0) -> str:
-    """Return the netlist with CC of another side, in series with a nulling resistor when ohms is above 0."""
-    lines = [line for line in text.splitlines() if line.startswith("XCC ")]
-    if len(lines) != 1:
-        raise SystemExit(f"loop study: the netlist holds {len(lines)} XCC lines, not one")
-    top = "CCZ" if ohms > 0 else "VBP"
-    new = f"XCC NO {top} sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g} m=1"
-    if ohms > 0:
-        new += f"\nRZ CCZ VBP {ohms:g}"
-    return text.replace(lines[0], new)
+def chosen(text: str) -> tuple[float, int, float]:
+    """Side of CC, count of nulling units and unit length of the schematic."""
+    found = re.findall(r"^XCC NCC VBP \S+ W=(\S+) L=(\S+) ", text, re.M)
+    units = re.findall(r"^XRZ_\d+ \S+ \S+ VSS sky130_fd_pr__res_xhigh_po_1p41 L=(\S+) ", text, re.M)
+    if len(found) != 1 or found[0][0] != found[0][1] or not units or len(set(units)) != 1:
+        raise SystemExit("loop study: the netlist holds no single square XCC from NCC to VBP behind one string of XRZ units")
+    return float(found[0][0]), len(units), float(units[0])
+
+
+def variant(text: str, side: float, units: int, length: float) -> str:
+    """Return the netlist with CC of another side behind another count of unit resistors from NO."""
+    kept = [line for line in text.splitlines() if not re.match(r"(XCC|XRZ_\d+) ", line)]
+    top = "NCC" if units else "NO"
+    nodes = ["NO"] + [f"RZ_N{index}" for index in range(1, units)] + ["NCC"]
+    new = [f"XCC {top} VBP sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g} m=1"]
+    new += [f"XRZ_{index} {nodes[index + 1]} {nodes[index]} VSS sky130_fd_pr__res_xhigh_po_1p41 L={length:g} mult=1 m=1"
+            for index in range(units)]
+    at = next(index for index, line in enumerate(kept) if line.startswith(".ends"))
+    return "\n".join(kept[:at] + new + kept[at:]) + "\n"
 
 
 def broken(job):
     """Run one broken-loop AC run and return its margin, or the reason it has none."""
-    corner, side, ohms, header = job
-    folder = RUNS / f"open_{corner}_{side:g}_{ohms:g}"
+    corner, side, units, header, length = job
+    folder = RUNS / f"open_{corner}_{side:g}_{units}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "variant.spice").write_text(variant(NETLIST.read_text(), side, ohms))
+    netlist = folder / "variant.spice"
+    netlist.write_text(variant(NETLIST.read_text(), side, units, length))
     try:
-        return job[:3], openloop.run(header, folder / "variant.spice", folder), folder
+        return job[:3], openloop.run(header, netlist, folder, nodeset=nodeset_for(netlist)), folder
     except BenchError as error:
         return job[:3], str(error), folder
 
@@ -87,10 +100,11 @@ def step_rows(folder: Path) -> list[tuple[float, float]]:
     return [(at, 1e6 * (loop.value_at(waveform, 20e-6 + at * 1e-6) - level)) for at in STEP_US]
 
 
-def figures(value) -> list[str]:
-    """Return the margin and crossover of one run as table cells, or why the run has none."""
+def figures(value, notes: list[str]) -> list[str]:
+    """Return the margin and crossover of one run as table cells, or a numbered note of why it has none."""
     if not isinstance(value, dict):
-        return ["no figure", value[:70]]
+        notes.append(re.sub(r"^\S+\.txt: ", "", value))
+        return ["no figure", f"note {len(notes)}"]
     return [f"{value['pm_deg']:.1f}", f"{value['ugf_hz'] / 1e3:.2f}"]
 
 
@@ -108,40 +122,49 @@ def main(argv=None) -> int:
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
 
-    # Read the chosen side off the schematic
-    chosen = float(re.search(r"^XCC NO VBP \S+ W=(\S+) L=", NETLIST.read_text(), re.M).group(1))
+    # Read the chosen side and string off the schematic
+    side, units, length = chosen(NETLIST.read_text())
+    unit_ohms = sizing.bgr500(8, 2e-6, estimates=False)["resistors"]["unit_ohms"]
+    print(f"loop study: chosen CC {side:g} x {side:g} um behind {units} units of {unit_ohms / 1e3:.1f} kohm", flush=True)
     corner_headers = headers()
 
-    # Run the sweep, the nulled variants and the chosen side at every corner
-    jobs = [(corner, side, 0.0, corner_headers[corner]) for corner in ("ss_cold", "ff_hot") for side in SIDES]
-    jobs += [(corner, side, ohms, corner_headers[corner]) for corner in ("ss_cold", "ff_hot", "fs_cold") for side, ohms in NULLED]
-    jobs += [(corner, chosen, 0.0, corner_headers[corner]) for corner in CORNERS if corner not in ("ss_cold", "ff_hot")]
+    # Run both sweeps, the chosen core at every corner and the port bench
+    points = {(side_um, units) for side_um in SIDES} | {(side, count) for count in UNITS}
+    jobs = [(corner, point[0], point[1], corner_headers[corner], length)
+            for corner in SWEEP_CORNERS for point in sorted(points)]
+    jobs += [(corner, side, units, corner_headers[corner], length) for corner in CORNERS if corner not in SWEEP_CORNERS]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = {key: (value, folder) for key, value, folder in pool.map(broken, jobs)}
         ports = {corner: (value, folder) for corner, value, folder in pool.map(port, [(c, corner_headers[c]) for c in CORNERS])}
 
     # Write the report
+    notes = []
+    sweep_head = [f"{corner} {what}" for corner in SWEEP_CORNERS for what in ("PM (deg)", "UGF (kHz)")]
     text = [".. Generated by probes/loop_study.py (make loop-study) from the runs in build/run/loop-study; do not edit.", ""]
-    text += ["Miller capacitor against phase margin, broken-loop AC run", "", *table(
-        ["side (um)", "CC (pF)", "ss_cold PM (deg)", "ss_cold UGF (kHz)", "ff_hot PM (deg)", "ff_hot UGF (kHz)"],
-        [[f"{side:g}", f"{2e-3 * (side + 0.15) ** 2:.2f}", *figures(results[("ss_cold", side, 0.0)][0]),
-          *figures(results[("ff_hot", side, 0.0)][0])] for side in SIDES])]
-    text += ["Smaller capacitor with a nulling resistor (ideal resistor), broken-loop AC run", "", *table(
-        ["side (um)", "resistor", "corner", "PM (deg)", "UGF (kHz)"],
-        [[f"{side:g}", f"{ohms / 1e6:g} Mohm", corner, *figures(results[(corner, side, ohms)][0])]
-         for side, ohms in NULLED for corner in ("ss_cold", "ff_hot", "fs_cold")])]
-    text += [f"Chosen side {chosen:g} um at every corner, broken loop against the port bench", "", *table(
+    text += [f"Miller capacitor side against phase margin, {units} nulling units, broken-loop AC run", "", *table(
+        ["side (um)", "CC (pF)", *sweep_head],
+        [[f"{side_um:g}", f"{2e-3 * (side_um + 0.15) ** 2:.2f}",
+          *[cell for corner in SWEEP_CORNERS for cell in figures(results[(corner, side_um, units)][0], notes)]]
+         for side_um in SIDES])]
+    text += [f"Nulling units against phase margin, CC {side:g} x {side:g} um, broken-loop AC run", "", *table(
+        ["units", "RZ (Mohm)", *sweep_head],
+        [[str(count), f"{count * unit_ohms / 1e6:.2f}",
+          *[cell for corner in SWEEP_CORNERS for cell in figures(results[(corner, side, count)][0], notes)]]
+         for count in UNITS])]
+    text += [f"Chosen core at every corner, broken loop against the port bench", "", *table(
         ["corner", "broken PM (deg)", "broken UGF (kHz)", "port PM (deg)", "port UGF (kHz)"],
-        [[corner, *figures(results[(corner, chosen, 0.0)][0]), *figures(ports[corner][0])] for corner in CORNERS])]
+        [[corner, *figures(results[(corner, side, units)][0], notes), *figures(ports[corner][0], notes)] for corner in CORNERS])]
     for corner in ("ss_cold", "ff_hot"):
-        rows = bode(results[(corner, chosen, 0.0)][1])
-        text += [f"Loop gain at {corner}, side {chosen:g} um", "", *table(
+        rows = bode(results[(corner, side, units)][1])
+        text += [f"Loop gain of the chosen core at {corner}", "", *table(
             ["frequency (Hz)", "magnitude (dB)", "phase (deg)"],
             [[f"{frequency:.4g}", f"{magnitude:.1f}", f"{phase:.1f}"] for frequency, magnitude, phase in rows])]
     text += ["Step of 1 nA out of VBP, V(VBP) less its level before the step, port bench", "", *table(
         ["time after the step (us)", "ss_cold (uV)", "ff_hot (uV)"],
         [[f"{at:g}", f"{cold:.1f}", f"{hot:.1f}"] for (at, cold), (_, hot) in
          zip(step_rows(ports["ss_cold"][1]), step_rows(ports["ff_hot"][1]))])]
+    if notes:
+        text += ["Runs without a figure", "", *[f"{number}. {note}" for number, note in enumerate(notes, 1)], ""]
     Path(args.report).write_text("\n".join(text))
     print(f"loop study: wrote {args.report}", flush=True)
     return 0

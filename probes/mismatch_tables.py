@@ -502,7 +502,10 @@ def sensitivity(corner: dict, header: str, nominal_v: float, netlist: Path, sour
     own, count = re.subn(r"(?m)^\.nodeset .*\n(?:\+.*\n)*", "", elements)
     if count != 1:
         fail(f"{OP_DECK} has {count} .nodeset lines, not one")
-    nodeset = [f".nodeset v({name})={value:.10e}" for name, value in nodes.items()]
+    # Leave the far ends of the inserted 0 V sources out of the nodeset, since a nodeset on both ends of
+    # such a source sent the first op to a false point (VREF 0.3858 V at tt)
+    nodeset = [f".nodeset v({name})={value:.10e}" for name, value in nodes.items()
+               if not name.startswith("xdut.matching_")]
     deck = "\n".join([*top, own.rstrip(), *nodeset, ".control", *control(sources, found_strings, ports), ".endc", ".end"])
     base, found = parse_steps(ngspice(folder, deck + "\n"), sources, f"the sensitivity run at {corner['name']}")
     if abs(base - nominal_v) * 1e6 > NOMINAL_UV:

@@ -38,6 +38,9 @@ FLOOR = f"@m.xdut.xmsf_0.m{PMOS}[id]"
 # Take the dead-zone point where the output branch carries about a tenth of its running current
 DEAD_ZONE_VREF_V = 0.05
 
+# Mark a run that gave no figure
+VOID = "void"
+
 # Write the waveform table every 2 us up to 150 us, then every 10 us
 WAVE_POINTS_US = [*range(0, 150, 2), *range(150, 311, 10)]
 WAVE_POINTS = (("tt", 27), ("ss_cold", -40))
@@ -154,7 +157,7 @@ def marker(text: str, name: str, count: int) -> list[float]:
         words = line.split()
         if words and words[0] == name and len(words) == count + 1:
             return [float(word) for word in words[1:]]
-    raise SystemExit(f"study: no '{name}' line with {count} values in a run")
+    raise BenchError(f"no '{name}' line with {count} values in a run")
 
 
 def top(name: str, netlist: Path, header: str, temp: float, vdd: float, save: str = "") -> str:
@@ -225,6 +228,7 @@ echo "zero $&starter"
     # Dead zone, with VBP swept down until VREF reaches 50 mV
     ngspice(folder / "dead", top(name, netlist, header, temp, vdd, save) + f"""Vdd vdd 0 {vdd}
 Vbp vbp 0 {vdd}
+.option rshunt=1e15
 .control
 dc vbp {vdd - 0.6} {vdd - 2.0} -0.01
 let starter = {starter_sum(name)}
@@ -246,7 +250,7 @@ def dead_zone_current(path: Path) -> float:
         if before[1] < DEAD_ZONE_VREF_V <= after[1]:
             share = (DEAD_ZONE_VREF_V - before[1]) / (after[1] - before[1])
             return before[3] + share * (after[3] - before[3])
-    raise SystemExit(f"study: VREF never reaches {DEAD_ZONE_VREF_V} V in {path}")
+    raise BenchError(f"VREF never reaches {DEAD_ZONE_VREF_V} V in {path}")
 
 
 def ramps(name: str, netlist: Path, corner: str, setup: dict, temp: float) -> dict:
@@ -261,7 +265,7 @@ def ramps(name: str, netlist: Path, corner: str, setup: dict, temp: float) -> di
     try:
         figures = startup.figures(text, folder)
     except BenchError as error:
-        raise SystemExit(f"study: {name} {corner} {temp} C: {error}")
+        raise BenchError(f"{name} {corner} {temp} C: {error}") from error
     return {"variant": name, "corner": corner, "temp": temp, "fast_us": round(figures["fast_us"], 2),
             "slow_us": round(figures["slow_us"], 2), "fast_final_mv": round(figures["fast_final_mv"], 2),
             "folder": folder}
@@ -398,22 +402,28 @@ def study(netlists: dict[str, Path], bare: dict[str, Path], lines: dict[str, lis
         kind, name, corner, value = job
         print(f"study: {kind} of {name} at {corner} {'' if value is None else value}", flush=True)
         setup, netlist = setups[corner], netlists[name]
-        if kind == "ramps":
-            return job, ramps(name, netlist, corner, setup, value)
-        if kind == "hold":
-            return job, hold(name, netlist, corner, setup)
-        if kind == "devices":
-            return job, devices(name, netlist, bare[name], corner, setup, value)
-        if kind == "loop":
-            return job, loop(name, netlist, corner, setup)
-        return job, psrr(name, netlist, corner, setup)
+
+        # Record a run that ngspice or its reader fails as void, since an early core may not simulate at every point
+        try:
+            if kind == "ramps":
+                return job, ramps(name, netlist, corner, setup, value)
+            if kind == "hold":
+                return job, hold(name, netlist, corner, setup)
+            if kind == "devices":
+                return job, devices(name, netlist, bare[name], corner, setup, value)
+            if kind == "loop":
+                return job, loop(name, netlist, corner, setup)
+            return job, psrr(name, netlist, corner, setup)
+        except BenchError as error:
+            print(f"study: {kind} of {name} at {corner} {'' if value is None else value} is void: {error}", flush=True)
+            return job, VOID
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(run, jobs))
 
     # Collect the tables
-    ramp_rows = [result for (kind, *_), result in results if kind == "ramps"]
-    device_rows = [result for (kind, *_), result in results if kind == "devices"]
+    ramp_rows = [result for (kind, *_), result in results if kind == "ramps" and result != VOID]
+    device_rows = [result for (kind, *_), result in results if kind == "devices" and result != VOID]
     write_table(RAMPS_TABLE, [{key: value for key, value in row.items() if key != "folder"} for row in ramp_rows])
     write_table(TABLE, device_rows)
     waves = [point for row in ramp_rows if (row["corner"], row["temp"]) in WAVE_POINTS for point in wave_rows(row["variant"], row)]
@@ -422,18 +432,21 @@ def study(netlists: dict[str, Path], bare: dict[str, Path], lines: dict[str, lis
     summary = []
     for name in names:
         mine = [row for row in ramp_rows if row["variant"] == name]
+        voids = sum(result == VOID for (kind, who, *_), result in results if kind == "ramps" and who == name)
         holds = {corner: result for (kind, who, corner, _), result in results if kind == "hold" and who == name}
         loops = {corner: result for (kind, who, corner, _), result in results if kind == "loop" and who == name}
         psrrs = [result for (kind, who, *_), result in results if kind == "psrr" and who == name]
-        typical = next(row for row in device_rows if row["variant"] == name and row["corner"] == "tt" and row["vdd"] == 3.0)
+        typical = next((row for row in device_rows if row["variant"] == name and row["corner"] == "tt" and row["vdd"] == 3.0),
+                       {"vref_mv": VOID, "iq_ua": VOID})
         summary.append({
             "variant": name, "description": DESCRIPTIONS[name],
-            "fast_met": sum(row["fast_us"] <= 100 for row in mine), "fast_worst_us": max(row["fast_us"] for row in mine),
-            "slow_met": sum(row["slow_us"] <= 100 for row in mine), "slow_worst_us": max(row["slow_us"] for row in mine),
-            **{f"hold_{corner}_us": "never" if value is None else round(value, 1) for corner, value in holds.items()},
-            "pm_ss_cold_deg": round(loops["ss_cold"], 1), "pm_ff_hot_deg": round(loops["ff_hot"], 1),
-            "psrr_1k_worst_db": round(min(psrrs), 1), "vref_tt_3v0_mv": typical["vref_mv"], "iq_tt_3v0_ua": typical["iq_ua"],
-            **areas(lines[name]),
+            "fast_met": sum(row["fast_us"] <= 100 for row in mine), "fast_worst_us": worst(mine, "fast_us"),
+            "slow_met": sum(row["slow_us"] <= 100 for row in mine), "slow_worst_us": worst(mine, "slow_us"),
+            "void_points": voids,
+            **{f"hold_{corner}_us": "never" if value is None else rounded(value) for corner, value in holds.items()},
+            "pm_ss_cold_deg": rounded(loops["ss_cold"]), "pm_ff_hot_deg": rounded(loops["ff_hot"]),
+            "psrr_1k_worst_db": VOID if VOID in psrrs else round(min(psrrs), 1), "vref_tt_3v0_mv": typical["vref_mv"],
+            "iq_tt_3v0_ua": typical["iq_ua"], **areas(lines[name]),
         })
     write_table(VARIANTS_TABLE, summary)
     print(json.dumps(summary, indent=1), flush=True)
@@ -453,6 +466,14 @@ def write_table(path: Path, rows: list[dict]):
         writer.writeheader()
         writer.writerows(rows)
     print(f"study: wrote {path}", flush=True)
+
+
+def rounded(value: float | str) -> float | str:
+    return value if value == VOID else round(value, 1)
+
+
+def worst(rows: list[dict], figure: str) -> float | str:
+    return max(row[figure] for row in rows) if rows else VOID
 
 
 def _nano(value: float) -> float:

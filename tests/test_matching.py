@@ -85,8 +85,6 @@ def test_resistor_share_at_tt_against_the_resistor_only_monte_carlo(design):
     assert abs(estimate / sigma - 1) <= AGREEMENT
 
 
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as tests:mismatch_tables_rerun, the tables are of the "
-                                      "first schematic")
 def test_tables_name_the_current_netlist():
     assert NETLIST.is_file(), "run make build first"
     digest = sizing.netlist_digest(NETLIST)

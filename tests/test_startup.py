@@ -146,7 +146,7 @@ def test_deck_marks_the_ramps_that_the_code_reads():
         assert marked[name] == pytest.approx((ramp_end, startup.WINDOW_S))
         assert f"wrdata {file_name} v(vref)" in text
     assert "pwl(0 0 {ramp} {vdd})" in text and ".param ramp=10u" in text and "alterparam ramp=1m" in text
-    assert "tran 0.5u 310u uic" in text and "tran 1u 1300u uic" in text
+    assert "tran 1u 310u uic" in text and "tran 2u 1300u uic" in text
 
 
 # Hold test

@@ -79,7 +79,7 @@ You size the block and draw its schematic with these commands.
 | `make startup-study` | runs every studied core (the first schematic, three attempts and the chosen design) as a whole netlist: both start-up figures at the 15 points of the rows, the hold test at the five corners, the start-up device's current in the zero state, the dead zone and running, the floor's current, phase margin at ss_cold and ff_hot, `psrr_1k`, VREF and supply current, capacitor and resistor area, the fast-ramp waveforms at tt and ss_cold, then the mismatch start-up rows at ss_cold of the chosen core with and without MSN, into `gadmo/sizing/tables/bgr500_startup_*.csv` | by hand after a change of the core or of MSN, then commit the tables |
 | `make mismatch-tables` | steps every matched device, resistor string and PNP of the schematic at all five corners, then runs signoff's 50-sample Monte Carlo of the op bench and a resistor-only one at tt, into `gadmo/sizing/tables/bgr500_sensitivity.csv` and `bgr500_mismatch_mc*.csv` | by hand after any change of the schematic, then commit the tables. A test fails while they are stale |
 | `make nodeset` | solves the op deck at tt on the schematic and writes every node's voltage into the `.nodeset` block of the op, tc, line, psrr, noise and loop decks | by hand after a change of the schematic, then commit the decks |
-| `make loop-study` | runs the broken-loop AC run for a sweep of CC and at every corner, and the port bench, into `doc/bgr500_loop_tables.rst` | by hand after a change of the loop, then commit the report |
+| `make loop-study` | runs the broken-loop AC run for a sweep of the side of CC and of the units of RZ at ss_cold, ff_hot and fs_cold, and for the chosen core at every corner, and the port bench at every corner, into `doc/bgr500_loop_tables.rst` | by hand after a change of the loop, then commit the report |
 
 The sizing refuses an N that the PNP array cannot place as a common centroid (N + 1 must be an odd square), a request whose worst supply-current estimate exceeds 2.7 uA, a sweep table made for another unit length, a start-up study in which MSN's running current reaches a quarter of MP0's or MSN has no pull in the zero state, and a design whose VREF mismatch sigma, estimated from the sensitivity table, exceeds 3.0 mV at any corner. `doc/bgr500_matching.rst` gives the matching, the compensation, the supply rejection and the noise. `tests/test_schematics.py` fails when the committed schematic is not the one the sizing draws, and holds every device size of its netlist equal to the sizing.
 
@@ -102,7 +102,7 @@ The study's hold test holds VDD at the corner's supply, starts VBP at VDD and ev
 
 ngspice drops the temperature coefficients that the kit declares for the xhigh_po body. The rtc bench reads them from the kit at run time and lengthens every unit by 1 + tc1 dT + tc2 dT^2 at each temperature. A run whose VREF lies outside 0.4 to 0.6 V at any point is void and prints no figure, so a dead core never passes a row.
 
-Every DC, AC, noise and loop deck starts ngspice from a `.nodeset` of every node of the block, which `make nodeset` (`probes/nodeset.py`) writes into the decks from the op at tt, and shunts every node with 1e15 ohm. Without both, the first Newton steps overflowed the resistor model in some mismatch samples, and ngspice's error line voids a run. When an operating point still lands outside 0.4 to 0.6 V, the deck takes it once more by `optran`, a ramp of the sources from zero, since at ss_cold the zero state is a DC solution that gmin stepping can settle in.
+Every DC, AC, noise and loop deck starts ngspice from a `.nodeset` of every node of the block, which `make nodeset` (`probes/nodeset.py`) writes into the decks from the op at tt, and shunts every node with 1e15 ohm. Without both, the first Newton steps overflowed the resistor model in some mismatch samples, and ngspice's error line voids a run. When an operating point still lands outside 0.4 to 0.6 V, the deck takes it once more by `optran`, a ramp of the sources from zero, since gmin stepping can settle near the zero state, where MSN pulls only a few nA at the cold corners.
 
 ## The ring check
 
