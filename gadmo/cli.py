@@ -2,7 +2,9 @@
 
 import argparse
 import json
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,40 +12,60 @@ from gadmo import kit, magic, patterns, prims, schematics, xschem
 from gadmo.sizing import bgr500 as sizing, tables
 
 
+class Refused(ValueError):
+    """A command line that gadmo refuses before it computes or writes anything."""
+
+
+class _Parser(argparse.ArgumentParser):
+    """Argument parser that refuses a bad command line in one line on stderr."""
+
+    def error(self, message):
+        # Name what an option takes when its value is missing, as when the value begins with a minus sign
+        missing = re.fullmatch(r"argument ([-\w]+): expected one argument", message)
+        if missing:
+            message += "".join(f"; {missing[1]} takes {action.help}" for action in self._actions
+                               if missing[1] in action.option_strings and action.help)
+        self.exit(2, f"{self.prog}: error: {message}\n")
+
+
 def main(argv=None) -> int:
     """Run one gadmo command and return its exit code."""
-    parser = argparse.ArgumentParser(prog="gadmo", description="SKY130 analog layout primitives and blocks")
+    parser = _Parser(prog="gadmo", description="SKY130 analog layout primitives and blocks")
     commands = parser.add_subparsers(dest="command", required=True)
 
     # gadmo prim pnp-array
     prim = commands.add_parser("prim", help="draw a standalone primitive cell")
     kinds = prim.add_subparsers(dest="primitive", required=True)
     pnp = kinds.add_parser("pnp-array", help="common-centroid PNP array with its guard ring")
-    pnp.add_argument("--device", default="pnp_05v5")
-    pnp.add_argument("--ratio", type=int, default=8)
-    pnp.add_argument("--pattern", default="centroid")
-    pnp.add_argument("--guard", default="ring", choices=["ring", "none"])
-    pnp.add_argument("--cell", default="pnp_array")
-    pnp.add_argument("--out", default="build/prims")
+    pnp.add_argument("--device", default="pnp_05v5", help=f"a PNP unit that gadmo knows: {', '.join(sorted(kit.PNP_UNITS))}")
+    pnp.add_argument("--ratio", type=_whole(lambda: "the ratio is " + _ratios("ratio")), default=8,
+                     help="the units of Q2 around the one of Q1: " + _ratios("ratio"))
+    pnp.add_argument("--pattern", default="centroid", help="the placement, centroid")
+    pnp.add_argument("--guard", default="ring", choices=["ring", "none"], help="ring or none")
+    pnp.add_argument("--cell", default="pnp_array", help="the cell name, letters, digits and underscores from a letter")
+    pnp.add_argument("--out", default="build/prims", help="the folder for the cell, its script and its promises")
 
     # gadmo size bgr500
     size = commands.add_parser("size", help="size a block and print its sizing JSON")
     blocks = size.add_subparsers(dest="block", required=True)
     sized = blocks.add_parser("bgr500", help="self-biased 500 mV bandgap")
-    sized.add_argument("--n", type=int, default=8, help="emitter ratio of Q2 to Q1")
-    sized.add_argument("--iq", default="2u", help="requested typical supply current, for example 2u")
-    sized.add_argument("--r2b", type=int, help="force the R2B unit count instead of the sweep table's choice")
+    sized.add_argument("--n", type=_whole(lambda: "N is " + _ratios()), default=8,
+                       help="the emitter ratio of Q2 to Q1: " + _ratios())
+    sized.add_argument("--iq", type=_request, default="2u",
+                       help="the requested typical supply current, a positive current such as 2u")
+    sized.add_argument("--r2b", type=_whole(_counts),
+                       help="an R2B unit count of the committed R2 sweep, forced instead of the sweep's choice")
 
     # gadmo schematic bgr500
     drawn = commands.add_parser("schematic", help="draw a block's xschem schematic from its sizing")
     drawn.add_argument("block", choices=["bgr500"])
-    drawn.add_argument("--sizing", default="build/bgr500.sizing.json")
-    drawn.add_argument("--out", default="xschem/bgr500.sch")
+    drawn.add_argument("--sizing", default="build/bgr500.sizing.json", help="the JSON that gadmo size bgr500 prints")
+    drawn.add_argument("--out", default="xschem/bgr500.sch", help="the .sch file to write")
 
     # gadmo netlist
     net = commands.add_parser("netlist", help="netlist an xschem schematic for LVS")
-    net.add_argument("schematic")
-    net.add_argument("--out", default="build/xschem")
+    net.add_argument("schematic", help="an xschem .sch file")
+    net.add_argument("--out", default="build/xschem", help="the folder for the netlist")
 
     # gadmo check rings
     check = commands.add_parser("check", help="check a layout's promises")
@@ -74,11 +96,15 @@ def main(argv=None) -> int:
         post.add_argument("--log", help="the deck's ngspice output (default: $SIGNOFF_DIR/run.log)")
     rtc = benches.add_parser("rtc", help="op and tc with the kit's declared resistor TC (a signoff command bench)")
     rtc.add_argument("--limits", default="signoff/bgr500.limits.toml", help="the limits file with the [[corner]] table")
-    rtc.add_argument("--op-deck", default="benches/bgr500_op.sp")
-    rtc.add_argument("--tc-deck", default="benches/bgr500_tc.sp")
+    rtc.add_argument("--op-deck", default="benches/bgr500_op.sp", help="the op bench deck")
+    rtc.add_argument("--tc-deck", default="benches/bgr500_tc.sp", help="the tc bench deck")
     rtc.add_argument("--models", help="the kit's resistor models (default: under $PDK_ROOT)")
 
-    args = parser.parse_args(argv)
+    # Read the command line, whose errors argparse has already printed
+    try:
+        args = parser.parse_args(argv)
+    except SystemExit as stop:
+        return 0 if stop.code in (0, None) else 2
     if args.command == "bench":
         return _bench(args)
     try:
@@ -89,18 +115,96 @@ def main(argv=None) -> int:
         if args.command == "schematic":
             return _schematic(args)
         if args.command == "netlist":
-            print(f"gadmo: netlisting {args.schematic}", flush=True)
-            print(f"gadmo: wrote {xschem.netlist(Path(args.schematic), Path(args.out))}")
-            return 0
+            return _netlist(args)
         return _rings(args)
-    except (kit.KitError, magic.MagicError, patterns.PatternError, xschem.XschemError, schematics.SchematicError,
-            sizing.SizingError, tables.TableError) as error:
+    except (kit.KitError, magic.MagicError, patterns.PatternError, prims.PrimitiveError, xschem.XschemError,
+            schematics.SchematicError, sizing.SizingError, tables.TableError, Refused) as error:
         print(f"gadmo: error: {error}", file=sys.stderr)
         return 2
 
 
+# Values that the options take
+
+def _whole(accepted):
+    """Return an argparse type that reads a whole number, naming the accepted values when it cannot."""
+
+    def whole(text: str) -> int:
+        try:
+            return int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a whole number; {accepted()}") from None
+
+    return whole
+
+
+def largest_ratio() -> int:
+    """Return the largest N, or PNP array ratio, that bgr500 can use.
+
+    Q2 carries less than a branch, the mirror and its copies carry copies_share() branches within the worst supply
+    cap, and each of Q2's N units needs the PNP table's least current. N + 1 is an odd square.
+    """
+    most = sizing.IQ_WORST_CAP_A / (sizing.copies_share() * tables.CURRENT_MIN_A)
+    side = math.isqrt(math.floor(most) + 1)
+    side -= 1 - side % 2
+    return side * side - 1
+
+
+def _ratios(name: str = "N") -> str:
+    """Name the ratios that bgr500 can use."""
+    return f"8, 24, 48 or another whose {name} + 1 is an odd square, up to {largest_ratio()}"
+
+
+def _counts() -> str:
+    """Name the R2B counts of the committed R2 sweep, or say why they can't be read."""
+    try:
+        _, rows = sizing.read_sweep()
+        _, worst = sizing.pick_r2(rows)
+    except sizing.SizingError as error:
+        return f"--r2b takes a count of the committed R2 sweep, which can't be read: {error}"
+    return f"--r2b takes a count of the committed R2 sweep, {_listed(sorted(worst))}"
+
+
+def _listed(values) -> str:
+    """Join values as a list in words."""
+    words = [str(value) for value in values]
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} or {words[-1]}"
+
+
+def _request(text: str) -> float:
+    """Read a requested supply current, refusing one that is not positive."""
+    try:
+        iq = sizing.parse_current(text)
+    except sizing.SizingError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+    if not iq > 0:
+        raise argparse.ArgumentTypeError(f"a request of {text!r} is not a positive current; give one such as 2u")
+    return iq
+
+
+def _new_file(path: Path, suffix: str, what: str) -> Path:
+    """Refuse an output file of the wrong kind, or one whose place is taken by a folder or under a file."""
+    if path.suffix != suffix or path.is_dir() or any(parent.exists() and not parent.is_dir() for parent in path.parents):
+        raise Refused(f"cannot write {what} to {path}; give a {suffix} file that is not a folder and not under a file")
+    return path
+
+
+def _folder(path: Path, what: str) -> Path:
+    """Refuse a folder that is a file."""
+    if path.exists() and not path.is_dir():
+        raise Refused(f"the {what} {path} is a file; give a folder, new or existing")
+    return path
+
+
 def _prim(args) -> int:
     """Draw one primitive."""
+    # Check the request before drawing
+    if args.ratio > largest_ratio():
+        raise Refused(f"ratio {args.ratio} is more than bgr500 can use, since each Q2 unit needs the PNP table's "
+                      f"{tables.CURRENT_MIN_A * 1e9:g} nA under the {sizing.IQ_WORST_CAP_A * 1e6:g} uA worst supply cap; "
+                      f"the ratio is {_ratios('ratio')}")
+    prims.check_pnp_array(ratio=args.ratio, pattern=args.pattern, guard=args.guard, device=args.device,
+                          cell=args.cell, out=args.out)
+
     print(f"gadmo: drawing {args.cell} ({args.device}, ratio {args.ratio}, {args.pattern}, guard {args.guard})",
           flush=True)
     built = prims.pnp_array(ratio=args.ratio, pattern=args.pattern, guard=args.guard,
@@ -112,10 +216,28 @@ def _prim(args) -> int:
 
 def _size(args) -> int:
     """Size bgr500, print the JSON on stdout and a summary on stderr."""
-    iq = sizing.parse_current(args.iq)
-    print(f"gadmo: sizing bgr500 for N = {args.n} and a request of {iq * 1e6:g} uA", file=sys.stderr, flush=True)
-    design = sizing.bgr500(n=args.n, iq=iq, r2b_units=args.r2b)
+    # Check N against the PNP array and the PNP table
+    if args.n > largest_ratio():
+        raise Refused(f"N = {args.n} is more than bgr500 can use, since each Q2 unit needs the PNP table's "
+                      f"{tables.CURRENT_MIN_A * 1e9:g} nA under the {sizing.IQ_WORST_CAP_A * 1e6:g} uA worst supply cap; "
+                      f"N is {_ratios()}")
+    try:
+        sizing.check_ratio(args.n)
+    except sizing.SizingError:
+        raise Refused(f"N = {args.n} cannot be placed as a common centroid; N is {_ratios()}") from None
+
+    # Check N and R2B against the committed R2 sweep
+    settings, rows = sizing.read_sweep()
+    _, counts = sizing.pick_r2(rows)
+    if args.r2b is None and settings.get("n") != str(args.n):
+        raise Refused(f"the committed R2 sweep holds N = {settings.get('n')} alone, so N = {args.n} needs --r2b with one "
+                      f"of its counts, {_listed(sorted(counts))}, or a new sweep (make sweep-tables)")
+    if args.r2b is not None and args.r2b not in counts:
+        raise Refused(f"--r2b {args.r2b} is not a count of the committed R2 sweep; give {_listed(sorted(counts))}")
+
+    design = sizing.bgr500(n=args.n, iq=args.iq, r2b_units=args.r2b)
     resistors, estimates = design["resistors"], design["estimates"]
+    print(f"gadmo: sized bgr500 for N = {args.n} and a request of {args.iq * 1e6:g} uA", file=sys.stderr)
     units = ", ".join(f"{name} {count}" for name, count in resistors["units"].items())
     print(f"gadmo: units of {resistors['unit_length_um']} um ({resistors['unit_ohms'] / 1e3:.2f} kohm): {units}",
           file=sys.stderr)
@@ -139,14 +261,41 @@ def _size(args) -> int:
 
 def _schematic(args) -> int:
     """Draw the bgr500 schematic from a sizing JSON."""
+    # Check the sizing and the place of the schematic
     path = Path(args.sizing)
+    accepted = "give the JSON that gadmo size bgr500 prints, which make sizing writes to build/bgr500.sizing.json"
     if not path.is_file():
-        raise schematics.SchematicError(f"no sizing at {path}; run make sizing")
+        raise schematics.SchematicError(f"no sizing at {path}; {accepted}")
     try:
         design = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise schematics.SchematicError(f"the sizing {path} is not JSON: {error}") from error
-    print(f"gadmo: wrote {schematics.write(schematics.bgr500(design), Path(args.out))}")
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise schematics.SchematicError(f"the sizing {path} is not JSON: {error}; {accepted}") from None
+    if not isinstance(design, dict) or design.get("block") != "bgr500":
+        raise schematics.SchematicError(f"the JSON {path} is not a sizing of bgr500; {accepted}")
+    out = _new_file(Path(args.out), ".sch", "the schematic")
+
+    # Draw, taking a sizing whose values have the wrong types as garbled
+    try:
+        text = schematics.bgr500(design)
+    except schematics.SchematicError as error:
+        raise schematics.SchematicError(f"{error}; {accepted}") from None
+    except (AttributeError, IndexError, KeyError, TypeError, ValueError) as error:
+        raise schematics.SchematicError(f"the sizing {path} is garbled ({type(error).__name__}: {error}); "
+                                        f"{accepted}") from None
+    print(f"gadmo: wrote {schematics.write(text, out)}")
+    return 0
+
+
+def _netlist(args) -> int:
+    """Netlist one xschem schematic."""
+    # Check the schematic and the folder
+    schematic = Path(args.schematic)
+    if schematic.suffix != ".sch" or not schematic.is_file():
+        raise Refused(f"no xschem schematic at {schematic}; give a .sch file, such as xschem/bgr500.sch")
+    out = _folder(Path(args.out), "netlist folder")
+
+    print(f"gadmo: netlisting {schematic}", flush=True)
+    print(f"gadmo: wrote {xschem.netlist(schematic, out)}")
     return 0
 
 
@@ -154,12 +303,23 @@ def _rings(args) -> int:
     """Check the guard-ring promises of one layout."""
     from gadmo.checks import rings
 
-    # Write a .mag to GDS in a run folder of its own
+    # Check the layout, its promises, the netlist and the run folder
     layout = Path(args.layout)
+    if not layout.is_file():
+        raise Refused(f"no layout at {layout}; give a .mag that Magic saved or a .gds")
+    if layout.suffix not in (".mag", ".gds"):
+        raise Refused(f"{layout} is not a layout; give a .mag that Magic saved or a .gds")
     promise_file = Path(args.promises) if args.promises else layout.with_suffix(".promises.toml")
+    if not promise_file.is_file():
+        raise Refused(f"no promise file at {promise_file}; give --promises, or keep the promises that gadmo prim "
+                      f"writes beside the layout as {layout.stem}.promises.toml")
+    if args.netlist and not Path(args.netlist).is_file():
+        raise Refused(f"no netlist at {args.netlist}; give the extracted SPICE netlist of the layout with --netlist")
+    folder = _folder(Path(args.run) if args.run else Path("build/run") / f"rings-{layout.stem}", "run folder")
+
+    # Write a .mag to GDS in a run folder of its own
     if layout.suffix == ".mag":
         print(f"gadmo: writing {layout} to GDS with Magic", flush=True)
-        folder = Path(args.run) if args.run else Path("build/run") / f"rings-{layout.stem}"
         gds = magic.write_gds(layout, folder)
     else:
         gds = layout
@@ -173,15 +333,35 @@ def _bench(args) -> int:
 
     try:
         if args.bench == "rtc":
+            # Check the files before any run, and the corner where signoff names one
+            limits = Path(args.limits)
+            if not limits.is_file():
+                raise BenchError(f"no limits file at {limits}; give --limits with the specification's [[corner]] "
+                                 f"table, such as signoff/bgr500.limits.toml")
+            if os.environ.get("SIGNOFF_CORNER"):
+                rtc.corner_point(limits, os.environ["SIGNOFF_CORNER"])
+            for option, deck, name in (("--op-deck", args.op_deck, "op"), ("--tc-deck", args.tc_deck, "tc")):
+                if not Path(deck).is_file():
+                    raise BenchError(f"no {name} deck at {deck}; give {option} with the {name} bench deck, "
+                                     f"such as benches/bgr500_{name}.sp")
+            if args.models and not Path(args.models).is_file():
+                raise BenchError(f"no resistor models at {args.models}; give --models with the kit's "
+                                 f"models_resistors.spice, or leave it out to read the kit's under $PDK_ROOT")
+
             models = Path(args.models) if args.models else None
-            values = rtc.run(os.environ, Path(args.limits), Path(args.op_deck), Path(args.tc_deck), models)
+            values = rtc.run(os.environ, limits, Path(args.op_deck), Path(args.tc_deck), models)
         else:
+            # Find the run log
             if args.log:
                 log = Path(args.log)
             elif os.environ.get("SIGNOFF_DIR"):
                 log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
             else:
                 raise BenchError("give --log, or set SIGNOFF_DIR to the run folder that holds run.log")
+            if not log.is_file():
+                raise BenchError(f"no run log at {log}; give --log with the ngspice output of the {args.bench} deck, "
+                                 f"or set SIGNOFF_DIR to the run folder that holds its run.log")
+
             if args.bench == "startup":
                 values = startup.figures(dc.read_log(log), log.parent)
             elif args.bench == "loop":

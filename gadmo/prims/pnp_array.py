@@ -1,5 +1,6 @@
 """Common-centroid PNP array."""
 
+import re
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,6 +23,16 @@ CONTACT_WIDTH = 0.26
 PORT_DROP = 1.3
 PORT_SIZE = 1.6
 
+# Cell names that Magic saves as a file and loads in Tcl without quoting. Leave the kit's prefix to the cells
+# that its generator places, since a cell of that name could stand in for the units.
+CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+KIT_CELL_PREFIX = "sky130_"
+RATIOS = "the PNP array takes a ratio whose 1 + ratio is an odd square of 9 or more, such as 8, 24 or 48"
+
+
+class PrimitiveError(ValueError):
+    """A request that a primitive refuses before it writes anything."""
+
 
 @dataclass(frozen=True)
 class Built:
@@ -36,18 +47,8 @@ class Built:
 def pnp_array(ratio=8, pattern="centroid", guard="ring", device="pnp_05v5",
               cell="pnp_array", out="build/prims", runs="build/run") -> Built:
     """Draw a PNP array of ratio Q2 units around Q1, write its promises, and save the cell."""
-
-    # Check the request
-    unit = kit.pnp_unit(device)
-    if pattern != "centroid":
-        raise patterns.PatternError(f"unknown pattern {pattern!r}; the PNP array knows centroid")
-    if guard not in ("ring", "none"):
-        raise patterns.PatternError(f"unknown guard {guard!r}; the PNP array knows ring and none")
-    placement = patterns.centroid(ratio)
+    unit, placement = check(ratio, pattern, guard, device, cell, out, runs)
     rows, columns = len(placement), len(placement[0])
-    if rows < 3 or columns < 3:
-        raise patterns.PatternError(
-            f"a {rows} x {columns} array leaves Q2 no path around Q1; the PNP array needs 3 x 3 or more")
 
     # Write the promises before drawing
     out = Path(out)
@@ -196,6 +197,35 @@ class _Drawing:
                                                   ("VSS", "metal2", vss)), start=1):
             s.port(name, layer, index, (x - PORT_SIZE / 2, self.port_bottom,
                                         x + PORT_SIZE / 2, self.port_top))
+
+
+def check(ratio=8, pattern="centroid", guard="ring", device="pnp_05v5", cell="pnp_array", out="build/prims",
+          runs="build/run"):
+    """Refuse a PNP array request that cannot be drawn, and return the unit and the placement of one that can."""
+    # Check the device, pattern and ratio
+    unit = kit.pnp_unit(device)
+    if pattern != "centroid":
+        raise patterns.PatternError(f"unknown pattern {pattern!r}; the PNP array knows centroid")
+    if guard not in ("ring", "none"):
+        raise patterns.PatternError(f"unknown guard {guard!r}; the PNP array knows ring and none")
+    try:
+        placement = patterns.centroid(ratio)
+    except patterns.PatternError as error:
+        raise patterns.PatternError(f"{error}; {RATIOS}") from None
+    rows, columns = len(placement), len(placement[0])
+    if rows < 3 or columns < 3:
+        raise patterns.PatternError(
+            f"a {rows} x {columns} array leaves Q2 no path around Q1; the PNP array needs 3 x 3 or more, and {RATIOS}")
+
+    # Check the cell name and the folders
+    if not isinstance(cell, str) or not CELL_NAME.fullmatch(cell) or cell.startswith(KIT_CELL_PREFIX):
+        raise PrimitiveError(f"the cell name {cell!r} is refused, since Magic saves the cell as a file and loads it by "
+                             f"name in Tcl; give letters, digits and underscores that begin with a letter and not with "
+                             f"the kit's {KIT_CELL_PREFIX}, such as pnp_array")
+    for folder, name in ((out, "output"), (runs, "run")):
+        if Path(folder).exists() and not Path(folder).is_dir():
+            raise PrimitiveError(f"the {name} folder {folder} is a file; give a folder, new or existing")
+    return unit, placement
 
 
 def _runs(line, name):

@@ -114,6 +114,10 @@ class SizingError(ValueError):
     """A request that the sizing refuses, or an input it cannot use."""
 
 
+class UnsolvedCore(SizingError):
+    """A core whose currents have no solution inside the PNP table."""
+
+
 @dataclass(frozen=True)
 class Mos:
     """One MOS device of the schematic: each of its segments is one instance."""
@@ -199,7 +203,7 @@ def thermal_voltage(temp_c: float) -> float:
 def _bisect(function, low: float, high: float, steps: int = 40) -> float:
     """Find a root of an increasing function between low and high."""
     if function(low) > 0 or function(high) < 0:
-        raise SizingError(f"no solution between {low:.4g} and {high:.4g}")
+        raise UnsolvedCore(f"no solution between {low:.4g} and {high:.4g}")
     for _ in range(steps):
         middle = 0.5 * (low + high)
         if function(middle) > 0:
@@ -621,14 +625,21 @@ def sample_sigma(values: list[float]) -> float:
 def parse_current(text: str) -> float:
     """Read a current such as 2u, 1.5uA or 2e-6."""
     match = re.fullmatch(r"\s*([0-9.]+(?:[eE][-+]?\d+)?)\s*([munp]?)A?\s*", str(text))
-    if not match:
-        raise SizingError(f"cannot read the current {text!r}; write for example 2u")
-    return float(match.group(1)) * {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}[match.group(2)]
+    try:
+        value = float(match.group(1)) * {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}[match.group(2)]
+    except (AttributeError, ValueError):
+        value = math.nan
+    if not math.isfinite(value):
+        raise SizingError(f"cannot read the current {text!r}; write a positive number of amperes with an optional "
+                          f"m, u, n or p, for example 2u, 1.5uA or 2e-6")
+    return value
 
 
 def check_ratio(n: int) -> int:
     """Refuse an N that the PNP array cannot place as a common centroid."""
-    side = math.isqrt(n + 1)
+    if isinstance(n, bool) or not isinstance(n, int):
+        raise SizingError(f"N must be a whole number, not {n!r}")
+    side = math.isqrt(max(n + 1, 0))
     if n < 8 or side * side != n + 1 or side % 2 == 0:
         raise SizingError(f"N = {n} cannot be placed as a common centroid: N + 1 must be an odd square of 9 or more "
                           f"(N = 8, 24, 48, ...)")
@@ -654,17 +665,28 @@ def bgr500(n: int = 8, iq: float = 2e-6, r2b_units: int | None = None, estimates
     check_ratio(n)
     if not iq > 0:
         raise SizingError(f"the requested supply current {iq} A must be positive")
+    if r2b_units is not None and (isinstance(r2b_units, bool) or not isinstance(r2b_units, int) or r2b_units < 1):
+        raise SizingError(f"the R2B count must be a whole number of 1 or more, not {r2b_units!r}")
+    forced = r2b_units
 
     # Branch currents from the request
     branch = (1 - RESERVE) * iq / total_share()
     currents = {"branch": branch, **{name: share * branch for name, share in SHARES.items()}}
 
-    # Unit resistor from R1 carrying the PTAT half of a branch at 27 C, then scaled so that the solved core draws the branch
-    unit_target = thermal_voltage(27) * math.log(n) / (branch / 2) / R1_UNITS
-    formula = formula_r2(n, unit_target)
-    solved = core_point(27, resistances(_units(formula), unit_target), n)["branch_a"]
-    unit_target *= solved / branch
-    length = round(tables.unit_length_um(RESISTOR, "nominal", unit_target), 1)
+    # Unit resistor, refusing a request whose core or unit lies off the tables
+    try:
+        unit_target, formula = unit_for(n, iq)
+    except UnsolvedCore:
+        raise SizingError(f"a request of {iq * 1e6:.3g} uA puts the core's PNP currents outside the PNP table, which "
+                          f"spans {tables.CURRENT_MIN_A * 1e9:g} nA to {tables.CURRENT_MAX_A * 1e6:g} uA; "
+                          f"{requests_text(n, forced)}") from None
+    try:
+        length = round(tables.unit_length_um(RESISTOR, "nominal", unit_target), 1)
+    except tables.TableError:
+        refusal = _off_the_resistor_table(n, iq, unit_target, forced)
+        if refusal is None:
+            raise
+        raise refusal from None
     unit_ohms = tables.unit_ohms(RESISTOR, "nominal", length)
 
     # R2 from the committed sweep of the schematic, or as the caller forces it
@@ -674,7 +696,8 @@ def bgr500(n: int = 8, iq: float = 2e-6, r2b_units: int | None = None, estimates
         expected = {"n": str(n), "unit_length_um": f"{length:.1f}", "r1_units": str(R1_UNITS)}
         stale = {key: (settings.get(key), value) for key, value in expected.items() if settings.get(key) != value}
         if stale:
-            raise SizingError(f"the R2 sweep table was made for other settings {stale} (table, now); run make sweep-tables")
+            raise SizingError(f"the R2 sweep table was made for other settings {stale} (table, now); run make sweep-tables "
+                              f"for this request; {requests_text(n, forced, {iq: unit_target})}")
         r2b_units, sweep_worst = pick_r2(rows)
     units = _units(r2b_units)
 
@@ -683,10 +706,11 @@ def bgr500(n: int = 8, iq: float = 2e-6, r2b_units: int | None = None, estimates
     units["R3"] = round(VREF_TARGET_V / (point["branch_a"] * unit_ohms))
 
     found = _estimates(n, units, length, unit_ohms, currents) if estimates else None
-    if found and (found["iq_ua"]["worst_declared"] > IQ_WORST_CAP_A * 1e6 or found["iq_ua"]["worst_simulated"] > IQ_WORST_CAP_A * 1e6):
+    if found and _over_cap(found["iq_ua"]["worst_simulated"], found["iq_ua"]["worst_declared"]):
         raise SizingError(f"a request of {iq * 1e6:.3g} uA gives a worst supply current of "
                           f"{found['iq_ua']['worst_declared']:.3g} uA with the declared resistor TC, over the "
-                          f"{IQ_WORST_CAP_A * 1e6:.3g} uA that the sizing allows under the 3 uA row")
+                          f"{IQ_WORST_CAP_A * 1e6:.3g} uA that the sizing allows under the 3 uA row; "
+                          f"{requests_text(n, forced, {iq: unit_target})}")
 
     sized = {
         "block": "bgr500",
@@ -703,6 +727,22 @@ def bgr500(n: int = 8, iq: float = 2e-6, r2b_units: int | None = None, estimates
     if found:
         sized["estimates"] = found
     return sized
+
+
+def unit_for(n: int, iq: float) -> tuple[float, int]:
+    """Return the unit resistance in ohms that a request of iq (A) needs, and the ideal-core R2B count behind it."""
+    branch = (1 - RESERVE) * iq / total_share()
+
+    # Size R1 for the PTAT half of a branch at 27 C, then scale the unit so that the solved core draws the branch
+    unit_target = thermal_voltage(27) * math.log(n) / (branch / 2) / R1_UNITS
+    formula = formula_r2(n, unit_target)
+    solved = core_point(27, resistances(_units(formula), unit_target), n)["branch_a"]
+    return unit_target * (solved / branch), formula
+
+
+def _over_cap(worst_simulated_ua: float, worst_declared_ua: float) -> bool:
+    """Tell whether a worst supply estimate in uA, rounded as the sizing prints it, exceeds the cap."""
+    return worst_declared_ua > IQ_WORST_CAP_A * 1e6 or worst_simulated_ua > IQ_WORST_CAP_A * 1e6
 
 
 def _units(r2b_units: int) -> dict[str, int]:
@@ -735,25 +775,11 @@ def _estimates(n, units, length, unit_ohms, currents) -> dict:
     boxes = tc_estimates(units, unit_ohms, n, sheet_ohms=2000.0)
 
     # Supply current over the resistor corners, the temperature ends and both views
-    pmos_gate = sum(device.gate_um2 for device in mos.values() if device.device == PMOS)
-    leakage_125 = LEAKAGE_A_PER_UM2 * WELL_PER_GATE * pmos_gate
-    worst = {"simulated": 0.0, "declared": 0.0}
-    # Take the sheet resistance of each resistor corner from the kit's parameters_res files, 2000 +- 300 ohm/sq
-    for corner, sheet in (("nominal", 2000.0), ("high", 2300.0), ("low", 1700.0)):
-        corner_ohms = tables.unit_ohms(RESISTOR, corner, length)
-        coefficients = declared_coefficients(sheet)
-        for temp in (-40, 27, 125):
-            for view in worst:
-                factor = declared_factor(temp, coefficients) if view == "declared" else 1.0
-                branch = core_point(temp, resistances(units, corner_ohms, factor), n)["branch_a"]
-                total = share * branch + (leakage_125 if temp == 125 else 0.0)
-                worst[view] = max(worst[view], total)
-
-    # Running currents of MSN and the floor, each a line of the supply budget
+    leakage_125 = _leakage_125()
+    worst = _supply_worst(n, units, length)
     budget = startup_budget()
     msn_a = budget["msn_running_worst_na"] * 1e-9
     floor_a = budget["floor_running_worst_na"] * 1e-9
-    worst = {view: value + msn_a + floor_a for view, value in worst.items()}
 
     # Charge on VBP, the mirror gates and the Miller capacitor with NO held still
     on_vbp = ("MPA", "MPB", "MPO", "MP0", "MPT")
@@ -780,3 +806,190 @@ def _estimates(n, units, length, unit_ohms, currents) -> dict:
                     "msn_share_of_mp0_worst": round(budget["msn_share_of_mp0_worst"], 4)},
         "vref_sigma_mv": sigma,
     }
+
+
+def _leakage_125() -> float:
+    """Return the junction leakage in A of the PMOS n-wells at 125 C."""
+    pmos_gate = sum(device.gate_um2 for device in mos_table().values() if device.device == PMOS)
+    return LEAKAGE_A_PER_UM2 * WELL_PER_GATE * pmos_gate
+
+
+def _supply_worst(n: int, units: dict[str, int], length: float) -> dict[str, float]:
+    """Return the worst supply current in A, as simulated and with the declared TC, over the resistor corners
+    and the temperature ends, with the worst running currents of MSN and the floor added."""
+    share = copies_share()
+    leakage_125 = _leakage_125()
+    worst = {"simulated": 0.0, "declared": 0.0}
+    # Take the sheet resistance of each resistor corner from the kit's parameters_res files, 2000 +- 300 ohm/sq
+    for corner, sheet in (("nominal", 2000.0), ("high", 2300.0), ("low", 1700.0)):
+        corner_ohms = tables.unit_ohms(RESISTOR, corner, length)
+        coefficients = declared_coefficients(sheet)
+        for temp in (-40, 27, 125):
+            for view in worst:
+                factor = declared_factor(temp, coefficients) if view == "declared" else 1.0
+                branch = core_point(temp, resistances(units, corner_ohms, factor), n)["branch_a"]
+                total = share * branch + (leakage_125 if temp == 125 else 0.0)
+                worst[view] = max(worst[view], total)
+
+    # Add the running currents of MSN and the floor, each a line of the supply budget
+    budget = startup_budget()
+    msn_a = budget["msn_running_worst_na"] * 1e-9
+    floor_a = budget["floor_running_worst_na"] * 1e-9
+    return {view: value + msn_a + floor_a for view, value in worst.items()}
+
+
+# Requests that the committed tables size
+
+# Take a request's estimate once it lies this close to a solved request, in ln(current), by one slope or by a
+# secant through two, whose error is a few percent of its step. Pull each end of a printed span in by the margin
+# before rounding it inwards, so that the printed ends size.
+REQUEST_TOLERANCE = 2e-4
+SECANT_TOLERANCE = 5e-3
+REQUEST_MARGIN = 5e-4
+
+
+class _Requests:
+    """The requests that the committed tables size at one N, each unit solved once."""
+
+    def __init__(self, n: int, known: dict[float, float] | None = None):
+        self.n = n
+        self.units = dict(known or {})
+        self.caps: dict[int, float | None] = {}
+
+        # Read the table's shortest and longest unit from its curve, which tables.py offers no other way
+        curve = tables._curve(RESISTOR, "nominal", None)
+        self.lengths = (curve.lengths[0], curve.lengths[-1])
+
+    def span(self, r2b_units: int, length_um: float | None = None) -> tuple[float, float] | None:
+        """Return the least and greatest request in A that sizes with R2B forced to r2b_units, or None.
+
+        With length_um, only requests whose unit rounds to that length count, as the R2 sweep demands.
+        """
+        # Hold the unit to the table, and to the sweep's length where one is given
+        shortest, longest = self.lengths
+        if length_um is not None:
+            shortest, longest = max(shortest, length_um - 0.05), min(longest, length_um + 0.05)
+
+        # Hold the worst supply under the cap
+        cap = self.cap_length(r2b_units)
+        if cap is None:
+            return None
+        shortest = max(shortest, cap - 0.05)
+        if shortest >= longest:
+            return None
+
+        # Turn the unit's ends into requests, the greatest first since the unit falls as the request rises
+        greatest = self.request(tables.unit_ohms(RESISTOR, "nominal", shortest))
+        return self.request(tables.unit_ohms(RESISTOR, "nominal", longest)), greatest
+
+    def cap_length(self, r2b_units: int) -> float | None:
+        """Return the shortest unit on the 0.1 um grid whose worst supply stays within the cap, or None."""
+        if r2b_units not in self.caps:
+            low, high = round(self.lengths[0] * 10), round(self.lengths[-1] * 10)
+            if self._over(r2b_units, high / 10):
+                self.caps[r2b_units] = None
+            elif not self._over(r2b_units, low / 10):
+                self.caps[r2b_units] = low / 10
+            else:
+                # Bisect, since the worst supply falls as the unit grows
+                while high - low > 1:
+                    middle = (low + high) // 2
+                    if self._over(r2b_units, middle / 10):
+                        low = middle
+                    else:
+                        high = middle
+                self.caps[r2b_units] = high / 10
+        return self.caps[r2b_units]
+
+    def _over(self, r2b_units: int, length: float) -> bool:
+        """Tell whether a unit of this length puts the worst supply over the cap, or leaves the core unsolved."""
+        try:
+            worst = _supply_worst(self.n, _units(r2b_units), length)
+        except UnsolvedCore:
+            return True
+        return _over_cap(round(worst["simulated"] * 1e6, 4), round(worst["declared"] * 1e6, 4))
+
+    def request(self, ohms: float) -> float:
+        """Return the request in A whose unit has these ohms, by secant steps in ln(unit) against ln(request)."""
+        target = math.log(ohms)
+
+        # Start from R1 alone, whose unit falls as 1/current
+        if not self.units:
+            first = 2 * thermal_voltage(27) * math.log(self.n) * total_share() / ((1 - RESERVE) * R1_UNITS * ohms)
+            self.units[first] = unit_for(self.n, first)[0]
+        for _ in range(8):
+            # Step from the two solved requests nearest the target, with slope -1 where their slope is unusable
+            nearest = sorted(self.units, key=lambda iq: abs(math.log(self.units[iq]) - target))[:2]
+            x1, y1 = math.log(nearest[0]), math.log(self.units[nearest[0]])
+            slope, tolerance = -1.0, REQUEST_TOLERANCE
+            if len(nearest) == 2:
+                x2, y2 = math.log(nearest[1]), math.log(self.units[nearest[1]])
+                if abs(x2 - x1) > 1e-12 and -2.0 < (y2 - y1) / (x2 - x1) < -0.5:
+                    slope, tolerance = (y2 - y1) / (x2 - x1), SECANT_TOLERANCE
+            estimate = x1 + (target - y1) / slope
+            if abs(estimate - x1) < tolerance:
+                return math.exp(estimate)
+            self.units[math.exp(estimate)] = unit_for(self.n, math.exp(estimate))[0]
+        return math.exp(estimate)
+
+
+def requests_text(n: int, r2b_units: int | None = None, known: dict[float, float] | None = None) -> str:
+    """Say which requests the committed tables size at N, for a refusal; known maps solved requests to their units."""
+    try:
+        finder = _Requests(n, known)
+        if r2b_units is not None:
+            return f"the committed tables size {_about(finder.span(r2b_units))} at N = {n} with --r2b {r2b_units}"
+
+        # Name the requests that the sweep's unit length takes, and those that its pick takes when forced
+        settings, rows = read_sweep()
+        pick, _ = pick_r2(rows)
+        if settings.get("n") != str(n) or settings.get("r1_units") != str(R1_UNITS):
+            return (f"the committed R2 sweep holds N = {settings.get('n')} alone, and with --r2b {pick} the committed "
+                    f"tables size {_about(finder.span(pick))} at N = {n}")
+        swept = _about(finder.span(pick, _sweep_length(settings)))
+        forced = _about(finder.span(pick))
+        return f"the committed tables size {swept} at N = {n}, and {forced.replace('requests ', '', 1)} with --r2b {pick}"
+    except UnsolvedCore:
+        return f"the committed tables leave the core unsolved near this request at N = {n}"
+    except (SizingError, tables.TableError) as error:
+        # Keep the refusal that called for the span, and say why the span is unknown
+        return f"the requests that the committed tables size are unknown, since {error}"
+
+
+def _sweep_length(settings: dict[str, str]) -> float:
+    """Return the unit length that the R2 sweep's settings line names, refusing a garbled one."""
+    try:
+        length = float(settings["unit_length_um"])
+    except (KeyError, ValueError):
+        raise SizingError(f"the R2 sweep table's settings line gives no unit length: {settings}") from None
+    if not math.isfinite(length) or length <= 0:
+        raise SizingError(f"the R2 sweep table's settings line gives the unit length {length}, not a positive one")
+    return length
+
+
+def _about(span: tuple[float, float] | None) -> str:
+    """Write a span of requests in uA as a designer would, rounded inwards to the fewest digits that keep its ends apart."""
+    if span is None or span[0] >= span[1]:
+        return "no request"
+    low, high = span[0] * 1e6 * (1 + REQUEST_MARGIN), span[1] * 1e6 * (1 - REQUEST_MARGIN)
+    if low >= high:
+        return "no request"
+    for digits in range(3, 8):
+        scale = 10.0 ** (digits - 1 - math.floor(math.log10(high)))
+        least, greatest = math.ceil(low * scale - 1e-9) / scale, math.floor(high * scale + 1e-9) / scale
+        if least < greatest:
+            return f"requests from about {least:g} to {greatest:g} uA"
+    return f"requests of about {(low + high) / 2:.6g} uA"
+
+
+def _off_the_resistor_table(n: int, iq: float, unit_ohms: float, r2b_units: int | None) -> SizingError | None:
+    """Return the refusal of a request whose unit resistor lies off the resistor table, or None for a unit within it."""
+    # Read the table's ends from its curve, which tables.py offers no other way
+    curve = tables._curve(RESISTOR, "nominal", None)
+    if curve.ohms[0] <= unit_ohms <= curve.ohms[-1]:
+        return None
+    side, end = ("under", "shortest") if unit_ohms < curve.ohms[0] else ("over", "longest")
+    index = 0 if end == "shortest" else -1
+    return SizingError(f"a request of {iq * 1e6:.3g} uA needs a unit resistor of {unit_ohms / 1e3:.3g} kohm, {side} the "
+                       f"{RESISTOR_WIDTH_UM:g} um table's {end} unit ({curve.lengths[index]:g} um, "
+                       f"{curve.ohms[index] / 1e3:.3g} kohm); {requests_text(n, r2b_units, {iq: unit_ohms})}")
