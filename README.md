@@ -8,6 +8,29 @@ gadmo draws SKY130 analog layouts from a small set of primitives and builds from
 | amux4 | 4:1 thick-oxide analog test mux | not built yet |
 | apad | analog pad with dual diodes and clamp | not built yet |
 
+## bgr500 at a glance
+
+Every figure below comes from `build/signoff/bgr500/spec/table.md` of the `signoff run signoff/bgr500.toml` inside a clean-clone `bash .ci/run` of commit b2e4060 on 2 cores. The worst figure is taken over the corners, and "where" names the corner and point at which it falls. bgr500 has no block layout yet, so no row is met after extraction, and signoff lists every binding row as open for that reason (signoff/pending).
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| `vref`, VREF at 27 C | 480 to 520 mV | 507.8 mV | fs_cold, 27 C | met on the schematic |
+| `tc`, box TC from -40 to 125 C | at most 50 ppm/C | 28.58 ppm/C | fs_cold | met on the schematic |
+| `tc_rtc`, box TC with the kit's declared resistor TC | at most 50 ppm/C | 40.75 ppm/C | sf_hot | met on the schematic |
+| `iq`, supply current with start-up | at most 3 uA | 1.962 uA | ff_hot, -40 C, 3.6 V | met on the schematic |
+| `iq_rtc`, supply current with the declared resistor TC | at most 3 uA | 2.412 uA | ff_hot, 125 C, 3.6 V | met on the schematic |
+| `line`, VREF change from 3.0 to 3.6 V | at most 3 mV | 0.367 mV | fs_cold, 125 C | met on the schematic |
+| `vref_sigma`, mismatch sigma of VREF, 50 samples | at most 4 mV | 2.889 mV | ss_cold | met on the schematic |
+| `startup_10us`, settling after a 10 us supply ramp | at most 100 us | 82.00 us | fs_cold, 125 C | met on the schematic |
+| `startup_1ms`, settling after a 1 ms supply ramp | at most 100 us | 39.28 us | ss_cold, 125 C | met on the schematic |
+| `startup_10us_mc`, 50 mismatch samples | at most 100 us | 59.52 us | ss_cold, sample 13 | met on the schematic |
+| `startup_1ms_mc`, 50 mismatch samples | at most 100 us | 19.84 us | ss_cold, sample 31 | met on the schematic |
+| `promises`, rings promised but not found | none | 0 | PNP array | met |
+| `psrr_1k` (stretch) | at least 40 dB | 21.37 dB | sf_hot | missed on the schematic. The Miller capacitor lets supply ripple into the mirror (doc/bgr500_matching.rst) |
+| `noise` (stretch), 0.1 to 10 Hz | no limit | 95.98 uV rms | tt, the figure signoff prints for a row without a limit | measured on the schematic, 86.8 to 121.4 uV rms over the corners |
+| `loop_pm` (stretch) | at least 45 degrees | not measured | | the port bench gives 64.1 and 73.9 degrees at ff_hot and sf_hot, and no figure at tt, ss_cold and fs_cold (`tests:loop_bench_nulled_loop`). The broken-loop run gives 54.8 to 69.3 degrees |
+| `area` (stretch) | at most 40000 um2 | not measured | | no block layout yet |
+
 ## Set up and run
 
 You need these tools on the machine. None of them comes from a Python registry.
