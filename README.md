@@ -10,7 +10,7 @@ gadmo draws SKY130 analog layouts from a small set of primitives and builds from
 
 ## bgr500 at a glance
 
-Every figure below comes from `build/signoff/bgr500/spec/table.md` of the `signoff run signoff/bgr500.toml` inside a clean-clone `bash .ci/run` of commit b2e4060 on 2 cores. The worst figure is taken over the corners, and "where" names the corner and point at which it falls. bgr500 has no block layout yet, so no row is met after extraction, and signoff lists every binding row as open for that reason (signoff/pending).
+Every figure below comes from `build/signoff/bgr500/spec/table.md` of the `signoff run signoff/bgr500.toml` inside a clean-clone `bash .ci/run` of commit b2e4060 on 2 cores. The same run on 8 cores at commit a65c5bc, which changed only this file, wrote the same table. The worst figure is taken over the corners, and "where" names the corner and point at which it falls. bgr500 has no block layout yet, so no row is met after extraction, and signoff lists every binding row as open for that reason (signoff/pending).
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
