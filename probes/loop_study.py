@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 
 from gadmo.benches import BenchError, loop, openloop  # noqa: E402
 from gadmo.sizing import bgr500 as sizing  # noqa: E402
-from startup_study import nodeset_for  # noqa: E402
 
 NETLIST = ROOT / "build" / "xschem" / "bgr500.spice"
 RUNS = ROOT / "build" / "run" / "loop-study"
@@ -67,7 +66,7 @@ def broken(job):
     netlist = folder / "variant.spice"
     netlist.write_text(variant(NETLIST.read_text(), side, units, length))
     try:
-        return job[:3], openloop.run(header, netlist, folder, nodeset=nodeset_for(netlist)), folder
+        return job[:3], openloop.run(header, netlist, folder, nodeset=openloop.nodeset_of(netlist)), folder
     except BenchError as error:
         return job[:3], str(error), folder
 

@@ -288,7 +288,7 @@ wrdata hold.txt v(vref)
 
 def loop(name: str, netlist: Path, corner: str, setup: dict) -> float:
     """Phase margin of the broken-loop AC run at one corner."""
-    nodes = nodeset_for(netlist)
+    nodes = openloop.nodeset_of(netlist)
     header = setup["header"] + f".temp {setup['temp']}\n.param vdd={setup['vdd']}\n"
     return openloop.run(header, netlist, RUNS / name / f"loop_{corner}", nodeset=nodes)["pm_deg"]
 
@@ -297,22 +297,10 @@ def psrr(name: str, netlist: Path, corner: str, setup: dict) -> float:
     """psrr_1k_db of the psrr deck at one corner."""
     folder = RUNS / name / f"psrr_{corner}"
     deck = (ROOT / "benches" / "bgr500_psrr.sp").read_text().split("\n", 1)[1]
-    deck = re.sub(r"^\.nodeset.*?(?=^[^+])", nodeset_for(netlist) + "\n", deck, flags=re.M | re.S)
+    deck = re.sub(r"^\.nodeset.*?(?=^[^+])", openloop.nodeset_of(netlist) + "\n", deck, flags=re.M | re.S)
     text = ngspice(folder, f"* start-up study psrr\n{setup['header']}.temp {setup['temp']}\n.param vdd={setup['vdd']}\n"
                            f".include {netlist}\n{deck}")
     return ac.psrr_figures(text, folder)["psrr_1k_db"]
-
-
-def nodeset_for(netlist: Path) -> str:
-    """The op deck's nodeset, keeping only the nodes that the netlist has."""
-    nets = {word.lower() for line in netlist.read_text().splitlines() for word in line.split()[1:]}
-    kept = []
-    for entry in re.findall(r"v\([^)]*\)=\S+", openloop.op_nodeset()):
-        node = entry[2:entry.index(")")]
-        short = node.split(".", 1)[-1]
-        if node in ("vbp", "vref", "vptat") or (node.startswith("xdut.") and "." not in short and short in nets):
-            kept.append(entry)
-    return ".nodeset " + " ".join(kept)
 
 
 def areas(lines: list[str]) -> dict:

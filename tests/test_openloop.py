@@ -168,3 +168,33 @@ def test_port_bench_against_the_broken_loop_at_ss_cold(tmp_path):
     print(f"port bench {port['pm_deg']:.1f} deg at {port['ugf_hz']:.0f} Hz, "
           f"broken loop {opened['pm_deg']:.1f} deg at {opened['ugf_hz']:.0f} Hz")
     assert port["pm_deg"] == pytest.approx(opened["pm_deg"], abs=10)
+
+
+# Nodeset of an edited netlist
+
+def _nodeset_case(tmp_path, nets):
+    deck = tmp_path / "op.sp"
+    deck.write_text("* op\n.nodeset v(vbp)=1.5 v(xdut.a)=0.6\n+ v(xdut.gone)=0.2 v(xdut.xr1.n1)=0.3\n.control\nop\n.endc\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bgr500 VDD VSS VREF VPTAT VBP\n" + "".join(f"X{index} {net} VSS cell\n" for index, net in enumerate(nets)) + ".ends\n")
+    return deck, netlist
+
+
+def test_nodeset_keeps_the_ports_and_the_nodes_that_the_netlist_has(tmp_path):
+    deck, netlist = _nodeset_case(tmp_path, ["A", "B"])
+    found = openloop.nodeset_of(netlist, deck)
+    print(found)
+    assert found == ".nodeset v(vbp)=1.5 v(xdut.a)=0.6"
+
+
+def test_nodeset_of_a_netlist_without_any_set_node_fails(tmp_path):
+    deck, netlist = _nodeset_case(tmp_path, ["B"])
+    deck.write_text("* op\n.nodeset v(xdut.a)=0.6\n")
+    with pytest.raises(BenchError, match="sets no node"):
+        openloop.nodeset_of(netlist, deck)
+
+
+def test_nodeset_of_a_missing_netlist_fails(tmp_path):
+    deck, _ = _nodeset_case(tmp_path, ["A"])
+    with pytest.raises(FileNotFoundError):
+        openloop.nodeset_of(tmp_path / "missing.spice", deck)

@@ -51,6 +51,21 @@ def test_unit_ohms_between_two_rows():
     assert tables.unit_ohms(WIDE, "nominal", 23.5) == pytest.approx(r22 + (r24 - r22) * 0.75, rel=1e-12)
 
 
+def test_unit_span_is_the_first_and_last_row():
+    # Read the table's own lengths for the device at the corner
+    lengths = sorted(float(row["length_um"]) for row in _rows(tables.RES_UNIT)
+                     if row["device"] == WIDE and row["corner"] == "low")
+    shortest, longest = tables.unit_span(WIDE, "low")
+    print(f"span {shortest} to {longest}, table rows {lengths[0]} to {lengths[-1]} um")
+    assert shortest == (lengths[0], _ohms_row(WIDE, "low", lengths[0]))
+    assert longest == (lengths[-1], _ohms_row(WIDE, "low", lengths[-1]))
+
+
+def test_unit_span_of_an_unknown_device_fails():
+    with pytest.raises(tables.TableError):
+        tables.unit_span("nokit_res", "nominal")
+
+
 def test_unit_ohms_on_a_row_is_the_row():
     assert tables.unit_ohms(WIDE, "high", 26) == _ohms_row(WIDE, "high", 26)
 

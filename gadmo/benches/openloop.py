@@ -68,6 +68,23 @@ def op_nodeset(path: Path = OP_DECK) -> str:
     return "\n".join(lines)
 
 
+def nodeset_of(netlist: Path, path: Path = OP_DECK) -> str:
+    """Return the op deck's nodeset as one line, keeping the ports and only the nodes that the netlist has.
+
+    A netlist edit can remove nodes, and ngspice passes a nodeset on a missing node with only a warning.
+    """
+    nets = {word.lower() for line in Path(netlist).read_text().splitlines() for word in line.split()[1:]}
+    kept = []
+    for entry in re.findall(r"v\([^)]*\)=\S+", op_nodeset(path)):
+        node = entry[2:entry.index(")")]
+        short = node.split(".", 1)[-1]
+        if node in ("vbp", "vref", "vptat") or (node.startswith("xdut.") and "." not in short and short in nets):
+            kept.append(entry)
+    if not kept:
+        raise BenchError(f"the op deck {path} sets no node that {netlist} has")
+    return ".nodeset " + " ".join(kept)
+
+
 def open_netlist(text: str) -> str:
     """Return the bgr500 netlist with the mirror gates moved from VBP to a node of their own."""
     lines, moved = [], 0

@@ -856,9 +856,9 @@ class _Requests:
         self.units = dict(known or {})
         self.caps: dict[int, float | None] = {}
 
-        # Read the table's shortest and longest unit from its curve, which tables.py offers no other way
-        curve = tables._curve(RESISTOR, "nominal", None)
-        self.lengths = (curve.lengths[0], curve.lengths[-1])
+        # Read the table's shortest and longest unit
+        (shortest, _), (longest, _) = tables.unit_span(RESISTOR, "nominal")
+        self.lengths = (shortest, longest)
 
     def span(self, r2b_units: int, length_um: float | None = None) -> tuple[float, float] | None:
         """Return the least and greatest request in A that sizes with R2B forced to r2b_units, or None.
@@ -984,12 +984,11 @@ def _about(span: tuple[float, float] | None) -> str:
 
 def _off_the_resistor_table(n: int, iq: float, unit_ohms: float, r2b_units: int | None) -> SizingError | None:
     """Return the refusal of a request whose unit resistor lies off the resistor table, or None for a unit within it."""
-    # Read the table's ends from its curve, which tables.py offers no other way
-    curve = tables._curve(RESISTOR, "nominal", None)
-    if curve.ohms[0] <= unit_ohms <= curve.ohms[-1]:
+    # Read the table's ends
+    shortest, longest = tables.unit_span(RESISTOR, "nominal")
+    if shortest[1] <= unit_ohms <= longest[1]:
         return None
-    side, end = ("under", "shortest") if unit_ohms < curve.ohms[0] else ("over", "longest")
-    index = 0 if end == "shortest" else -1
+    side, end, (length, ohms) = ("under", "shortest", shortest) if unit_ohms < shortest[1] else ("over", "longest", longest)
     return SizingError(f"a request of {iq * 1e6:.3g} uA needs a unit resistor of {unit_ohms / 1e3:.3g} kohm, {side} the "
-                       f"{RESISTOR_WIDTH_UM:g} um table's {end} unit ({curve.lengths[index]:g} um, "
-                       f"{curve.ohms[index] / 1e3:.3g} kohm); {requests_text(n, r2b_units, {iq: unit_ohms})}")
+                       f"{RESISTOR_WIDTH_UM:g} um table's {end} unit ({length:g} um, "
+                       f"{ohms / 1e3:.3g} kohm); {requests_text(n, r2b_units, {iq: unit_ohms})}")

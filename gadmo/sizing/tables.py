@@ -67,6 +67,12 @@ def unit_length_um(device: str, corner: str, ohms: float, path: Path | str | Non
     return _interpolate(curve.ohms, curve.lengths, value, f"{ohms} ohms", "ohms", device, corner)
 
 
+def unit_span(device: str, corner: str, path: Path | str | None = None) -> tuple[tuple[float, float], tuple[float, float]]:
+    """Return the shortest and the longest unit of the table, each as (length in um, ohms)."""
+    curve = _curve(device, corner, path)
+    return (curve.lengths[0], curve.ohms[0]), (curve.lengths[-1], curve.ohms[-1])
+
+
 def res_devices(path: Path | str | None = None) -> tuple[str, ...]:
     """Return the devices of the resistor table."""
     return tuple(sorted({device for device, _ in _res_table(*_key(path, RES_UNIT))}))
