@@ -24,11 +24,15 @@ $(VENV)/installed: pyproject.toml
 	PIP_NO_CACHE_DIR=1 $(VENV)/bin/python -m pip install -q -e ".[test]"
 	touch $@
 
-build: prims sizing netlists
+build: sizing prims netlists
 
-# Layout primitives, always redrawn since a run takes seconds
-prims:
+# Layout primitives, always redrawn since a run takes seconds. The resistor array takes its unit length from the sizing.
+prims: sizing
 	$(GADMO) prim pnp-array --device pnp_05v5 --ratio 8 --pattern centroid --guard ring
+	$(GADMO) prim res-array --device res_xhigh_po_0p35 --units 24 --interdigit R1,R2,R3 --dummies 2 \
+		--sizing build/bgr500.sizing.json
+	$(GADMO) prim res-array --device res_xhigh_po_1p41 --units 218 --interdigit R1:8,R2A:87,R2B:87,R3:36 --dummies 2 \
+		--sizing build/bgr500.sizing.json --cell res_firstcut
 
 # Sizing of bgr500 from the committed characterisation and sweep tables
 sizing:
@@ -38,6 +42,8 @@ sizing:
 # LVS and simulation netlists of the schematics
 netlists:
 	$(GADMO) netlist xschem/pnp_array.sch
+	$(GADMO) netlist xschem/res_array.sch
+	$(GADMO) netlist xschem/res_firstcut.sch
 	$(GADMO) netlist xschem/bgr500.sch
 
 # Unit tests, every configuration whole, then the open items
@@ -98,3 +104,4 @@ loop-study: build
 .PHONY: nodeset
 nodeset: build
 	$(PYTHON) probes/nodeset.py
+

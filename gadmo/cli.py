@@ -45,6 +45,25 @@ def main(argv=None) -> int:
     pnp.add_argument("--cell", default="pnp_array", help="the cell name, letters, digits and underscores from a letter")
     pnp.add_argument("--out", default="build/prims", help="the folder for the cell, its script and its promises")
 
+    # gadmo prim res-array
+    res = kinds.add_parser("res-array", help="interdigitated xhigh_po resistor array with dummies and its guard ring")
+    res.add_argument("--device", default="res_xhigh_po_0p35",
+                     help=f"an xhigh_po width the kit draws: {_listed(sorted(kit.RESISTOR_WIDTHS))}")
+    res.add_argument("--units", type=_whole(lambda: "give the active units, such as 24"), default=24,
+                     help="the active units of all resistors together, such as 24")
+    res.add_argument("--interdigit", default="R1,R2,R3",
+                     help="resistor names that share the units equally, such as R1,R2,R3, or NAME:COUNT entries that add "
+                          "up to the units, such as R1:8,R2A:87,R2B:87,R3:36")
+    res.add_argument("--dummies", type=_whole(lambda: "give the dummies at each row end, 0 or more, such as 2"), default=2,
+                     help="the dummies at each row end, with a dummy row above and below when 1 or more")
+    res.add_argument("--length", type=_length, help="the unit length in um, such as 24.9 (default: from the sizing JSON)")
+    res.add_argument("--sizing", help="the sizing JSON that gives the unit length (default: build/bgr500.sizing.json "
+                                      "when it exists)")
+    res.add_argument("--rows", type=_whole(lambda: "give a row count that divides the units, such as 1 or 2"),
+                     help="the rows of active units, a count that divides the units (default: the squarest array)")
+    res.add_argument("--cell", default="res_array", help="the cell name, letters, digits and underscores from a letter")
+    res.add_argument("--out", default="build/prims", help="the folder for the cell, its script and its promises")
+
     # gadmo size bgr500
     size = commands.add_parser("size", help="size a block and print its sizing JSON")
     blocks = size.add_subparsers(dest="block", required=True)
@@ -73,7 +92,7 @@ def main(argv=None) -> int:
     rings = what.add_parser("rings", help="guard rings promised against those drawn and connected")
     rings.add_argument("layout", help="a .mag (written to GDS by Magic first) or a .gds")
     rings.add_argument("--promises", help="promise file (default: beside the layout, .promises.toml)")
-    rings.add_argument("--netlist", help="extracted netlist that must hold the guarded devices")
+    rings.add_argument("--netlist", help="extracted netlist that must hold the guarded devices and the promised dummies")
     rings.add_argument("--figures", action="store_true",
                        help="leave the verdict to the caller: exit 0 once the figures are printed")
     rings.add_argument("--run", help="run folder for Magic (default: build/run/rings-CELL)")
@@ -181,6 +200,18 @@ def _request(text: str) -> float:
     return iq
 
 
+def _length(text: str) -> float:
+    """Read a unit length in um, refusing one that is not a positive number."""
+    try:
+        length = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a length in um; give one such as 24.9") from None
+    if not math.isfinite(length) or length <= 0:
+        raise argparse.ArgumentTypeError(f"a unit length of {text!r} is refused; give a positive length in um, "
+                                         f"such as 24.9")
+    return length
+
+
 def _new_file(path: Path, suffix: str, what: str) -> Path:
     """Refuse an output file of the wrong kind, or one whose place is taken by a folder or under a file."""
     if path.suffix != suffix or path.is_dir() or any(parent.exists() and not parent.is_dir() for parent in path.parents):
@@ -197,6 +228,9 @@ def _folder(path: Path, what: str) -> Path:
 
 def _prim(args) -> int:
     """Draw one primitive."""
+    if args.primitive == "res-array":
+        return _res_array(args)
+
     # Check the request before drawing
     if args.ratio > largest_ratio():
         raise Refused(f"ratio {args.ratio} is more than bgr500 can use, since each Q2 unit needs the PNP table's "
@@ -211,6 +245,25 @@ def _prim(args) -> int:
                             device=args.device, cell=args.cell, out=args.out)
     for path in (built.promises, built.tcl, built.mag):
         print(f"gadmo: wrote {path}")
+    return 0
+
+
+def _res_array(args) -> int:
+    """Draw one resistor array and print each resistor's centroid offset."""
+    # Check the request before drawing
+    request = dict(device=args.device, units=args.units, interdigit=args.interdigit, dummies=args.dummies,
+                   length=args.length, sizing=args.sizing, rows=args.rows, cell=args.cell, out=args.out)
+    plan = prims.check_res_array(**request)
+    counts = ", ".join(f"{name} {count}" for name, count in plan.counts.items())
+    print(f"gadmo: drawing {args.cell} ({args.device}, {counts}, {len(plan.placement)} rows, {args.dummies} dummies "
+          f"at each row end, units of {plan.unit.length_um:g} um from {plan.length_from})", flush=True)
+
+    built = prims.res_array(**request)
+    for path in (built.promises, built.tcl, built.mag):
+        print(f"gadmo: wrote {path}")
+    for name, (x, y) in built.offsets.items():
+        print(f"gadmo: {name} centroid offset x {x + 0.0:.4f} um, y {y + 0.0:.4f} um")
+    print(f"gadmo: outline {built.size_um[0]:.2f} x {built.size_um[1]:.2f} um with ring, lanes and ports")
     return 0
 
 

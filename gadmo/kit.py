@@ -1,6 +1,7 @@
 """SKY130 facts for gadmo."""
 
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -93,4 +94,79 @@ def device_of_cell(cell: str) -> str:
     for unit in PNP_UNITS.values():
         if unit.cell == cell:
             return unit.device
+
+    # Match a generated resistor cell by its device name and Magic's parameter hash
+    for device in RESISTOR_DEVICES.values():
+        if cell == device or re.fullmatch(re.escape(device) + GENCELL_SUFFIX, cell):
+            return device
     raise KitError(f"gadmo knows no device drawn by the cell {cell}")
+
+
+def cells_of_device(name: str) -> re.Pattern:
+    """Return the pattern of the cell names that draw one device, or of one fixed cell."""
+    for unit in PNP_UNITS.values():
+        if name in (unit.cell, unit.device):
+            return re.compile(re.escape(unit.cell))
+    if name in RESISTOR_DEVICES.values():
+        return re.compile(re.escape(name) + GENCELL_SUFFIX)
+    return re.compile(re.escape(name))
+
+
+# High-sheet poly resistors
+
+# Magic's generator names each parameter set's cell after the device and a six-character hash
+GENCELL_SUFFIX = r"_[A-Z0-9]{6}"
+
+# Short names of the xhigh_po widths that the kit's generator draws, with the width in um
+RESISTOR_WIDTHS = {
+    "res_xhigh_po_0p35": 0.35,
+    "res_xhigh_po_0p69": 0.69,
+    "res_xhigh_po_1p41": 1.41,
+    "res_xhigh_po_2p85": 2.85,
+    "res_xhigh_po_5p73": 5.73,
+}
+RESISTOR_DEVICES = {short: f"sky130_fd_pr__{short}" for short in RESISTOR_WIDTHS}
+
+# Read off the generator's cells with guard 0: each end is a poly contact head of 2.16 um, and the body
+# is drawn 0.16 um shorter than the length that extraction reports
+RESISTOR_HEAD_UM = 2.16
+RESISTOR_BODY_SHORT_UM = 0.16
+RESISTOR_HEAD_METAL_INSET_UM = 0.05
+RESISTOR_SPACING_UM = 0.48
+RESISTOR_TAP_SPACING_UM = 0.48
+RESISTOR_LENGTH_MIN_UM = 0.5
+
+
+@dataclass(frozen=True)
+class ResistorUnit:
+    """One xhigh_po unit as the kit's generator places it with guard 0."""
+
+    short: str
+    device: str
+    gencell: str
+    width_um: float
+    length_um: float
+
+    @property
+    def height_um(self) -> float:
+        """Drawn height from head to head."""
+        return on_grid(self.length_um - RESISTOR_BODY_SHORT_UM + 2 * RESISTOR_HEAD_UM)
+
+    @property
+    def pitch_um(self) -> float:
+        """Centre to centre of two units side by side."""
+        return on_grid(self.width_um + RESISTOR_SPACING_UM)
+
+
+def resistor_unit(short: str, length_um: float) -> ResistorUnit:
+    """Return an xhigh_po unit for a short device name and a length in um."""
+    if short not in RESISTOR_WIDTHS:
+        known = ", ".join(sorted(RESISTOR_WIDTHS))
+        raise KitError(f"unknown resistor device {short!r}; gadmo knows {known}")
+    if isinstance(length_um, bool) or not isinstance(length_um, (int, float)) or not length_um >= RESISTOR_LENGTH_MIN_UM:
+        raise KitError(f"a unit length of {length_um!r} um is refused; the kit's generator draws "
+                       f"{RESISTOR_LENGTH_MIN_UM} um or more")
+    if on_grid(length_um) != round(length_um, 6):
+        raise KitError(f"a unit length of {length_um} um is off the {GRID_UM} um grid; give a multiple of {GRID_UM}")
+    return ResistorUnit(short=short, device=RESISTOR_DEVICES[short], gencell=f"sky130::{RESISTOR_DEVICES[short]}",
+                        width_um=RESISTOR_WIDTHS[short], length_um=float(length_um))

@@ -1,20 +1,30 @@
 """Tests of the guard-ring promise check."""
 
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from gadmo.checks import rings
+from gadmo.promises import Dummy, Ring
+from gadmo.promises import write as write_promises
 
+ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "rings"
 GOOD = CASES / "good.promises.toml"
 DEVICE = "sky130_fd_pr__rf_pnp_05v5_W0p68L0p68"
+RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+RESISTOR_CELLS = (f"{RESISTOR}_P47G5K", f"{RESISTOR}_X2C0QA")
 
 TAP = (65, 44)
 PSDM = (94, 20)
 NSDM = (93, 44)
 NWELL = (64, 20)
+POLY = (66, 20)
 LICON = (66, 44)
 LI1 = (67, 20)
 LI1_PIN = (67, 16)
@@ -46,8 +56,18 @@ class Drawing:
     def text(self, cell: db.Cell, string: str, layer: tuple[int, int], x: float, y: float) -> None:
         cell.shapes(self.layout.layer(*layer)).insert(db.DText(string, db.DTrans(db.DVector(x, y))))
 
-    def place(self, x: float, y: float) -> None:
-        self.top.insert(db.DCellInstArray(self.device.cell_index(), db.DTrans(db.DVector(x, y))))
+    def resistor(self, name: str) -> db.Cell:
+        """Add a generated resistor cell, a poly body 10 um long with li1 on both heads."""
+
+        cell = self.layout.create_cell(name)
+        self.rectangle(cell, POLY, 0, 0, 0.35, 10)
+        self.rectangle(cell, LI1, 0, 0, 0.35, 0.5)
+        self.rectangle(cell, LI1, 0, 9.5, 0.35, 10)
+        return cell
+
+    def place(self, x: float, y: float, cell: db.Cell | None = None) -> None:
+        target = self.device if cell is None else cell
+        self.top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(db.DVector(x, y))))
 
     def band(self, layer: tuple[int, int], x1: float, y1: float, x2: float, y2: float, width: float, gap: bool) -> None:
         """Draw a closed band outside a hole, or one with a gap in its top side."""
@@ -108,10 +128,12 @@ def pair_in_ring(**ring) -> Drawing:
     return drawing
 
 
-def run(capsys, gds: Path, promises: Path | None = None) -> tuple[int, list[str], str]:
+def run(capsys, gds: Path, promises: Path | None = None, netlist: Path | None = None) -> tuple[int, list[str], str]:
     """Run the command line and return its code, lines and error text."""
 
     argv = [str(gds)] if promises is None else [str(gds), "--promises", str(promises)]
+    if netlist is not None:
+        argv += ["--netlist", str(netlist)]
     code = rings.main(argv)
     captured = capsys.readouterr()
     lines = captured.out.splitlines()
@@ -331,3 +353,208 @@ def test_missing_top_cell_fails(tmp_path, capsys):
     with pytest.raises(rings.LayoutError, match="no cell pnp_array"):
         rings.check(gds, GOOD)
     assert run(capsys, gds, GOOD)[:2] == (2, [])
+
+
+# Rings around generated resistors
+
+
+def resistor_array(outside: bool = False) -> Drawing:
+    """Draw eight units of two hashed resistor cells in a 20 um ring, and a unit of another width beside it."""
+
+    drawing = Drawing("res_array")
+    cells = [drawing.resistor(name) for name in RESISTOR_CELLS]
+    other = drawing.resistor("sky130_fd_pr__res_xhigh_po_0p69_P47G5K")
+
+    # Alternate the two cells, the last one outside the ring when asked
+    for index in range(8):
+        x = 24 if outside and index == 7 else 2 + 2 * index
+        drawing.place(x, 5, cells[index % 2])
+    drawing.place(30, 5, other)
+    drawing.ring((0, 0, 20, 20))
+    return drawing
+
+
+def test_ring_around_generated_resistors_is_found(tmp_path, capsys):
+    gds = resistor_array().write(tmp_path, "res_array.gds")
+    promises = CASES / "res_ring.promises.toml"
+    assert_found(capsys, gds, "400.00", promises)
+    assert rings.check(gds, promises).lines[0] == (
+        f"ring res_guard: found on VSS around 8 of 8 {RESISTOR}, encloses 400.00 um2"
+    )
+
+
+def test_guarded_boxes_collect_every_hashed_cell(tmp_path):
+    gds = resistor_array().write(tmp_path, "res_array.gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("res_array")
+    assert len(rings.guarded_boxes(layout, top, RESISTOR)) == 8
+
+    # Name one hashed cell as a fixed cell
+    assert len(rings.guarded_boxes(layout, top, RESISTOR_CELLS[0])) == 4
+
+
+def test_resistor_outside_the_ring_is_missing(tmp_path, capsys):
+    gds = resistor_array(outside=True).write(tmp_path, "res_array.gds")
+    assert_missing(capsys, gds, "no substrate ring encloses the 8 instances", CASES / "res_ring.promises.toml")
+
+
+# Dummies judged on the extracted netlist
+
+DUMMIES = CASES / "res_dummies.promises.toml"
+
+
+def test_dummies_on_vss_are_found(tmp_path, capsys):
+    gds = resistor_array().write(tmp_path, "res_array.gds")
+    report = rings.check(gds, DUMMIES, CASES / "res_array.spice")
+    assert (report.promised, report.missing) == (1, 0)
+    assert report.lines[0] == f"dummy res_dummies: found 4 of 4 {RESISTOR} with every terminal on VSS"
+    code, lines, _ = run(capsys, gds, DUMMIES, CASES / "res_array.spice")
+    assert code == 0
+    assert figures(lines) == {"promised": 1, "missing": 0}
+
+
+@pytest.mark.parametrize(
+    "netlist, ring, figures_seen",
+    [
+        ("res_array.spice", "found on VSS around 8 of 8", {"promised": 2, "missing": 0}),
+        ("res_array_dummy_removed.spice", f"MISSING, the extracted netlist holds 7 {RESISTOR} where 8 are promised",
+         {"promised": 2, "missing": 2}),
+    ],
+    ids=["kept", "dummy_removed"],
+)
+def test_rings_and_dummies_close_with_one_pair_of_figures(tmp_path, capsys, netlist, ring, figures_seen):
+    gds = resistor_array().write(tmp_path, "res_array.gds")
+    code, lines, _ = run(capsys, gds, CASES / "res_array.promises.toml", CASES / netlist)
+    assert code == (0 if figures_seen["missing"] == 0 else 1)
+    assert [line.split()[0] for line in lines] == ["ring", "dummy", "promised", "missing"]
+    assert ring in lines[0]
+    assert figures(lines) == figures_seen
+
+
+@pytest.mark.parametrize(
+    "netlist, reason",
+    [
+        ("res_array_dummy_end_off.spice", "holds 3 {device} with every terminal on VSS where 4 are promised"),
+        ("res_array_dummy_bulk_off.spice", "holds 3 {device} with every terminal on VSS where 4 are promised"),
+        ("res_array_dummy_removed.spice", "holds 3 {device} with every terminal on VSS where 4 are promised"),
+        ("res_array_surplus.spice", "holds 5 {device} with every terminal on VSS where 4 are promised, "
+                                    "so an active unit may be shorted to VSS"),
+    ],
+    ids=["end_off_vss", "bulk_off_vss", "one_removed", "one_surplus"],
+)
+def test_dummy_count_that_does_not_match_is_missing(tmp_path, capsys, netlist, reason):
+    gds = resistor_array().write(tmp_path, "res_array.gds")
+    report = rings.check(gds, DUMMIES, CASES / netlist)
+    assert (report.promised, report.missing) == (1, 1)
+    code, lines, _ = run(capsys, gds, DUMMIES, CASES / netlist)
+    assert code == 1
+    assert figures(lines) == {"promised": 1, "missing": 1}
+    assert lines[0].startswith("dummy res_dummies: MISSING, the extracted netlist ")
+    assert lines[0].endswith(reason.format(device=RESISTOR))
+
+
+def test_dummy_promise_without_netlist_fails(tmp_path, capsys):
+    gds = resistor_array().write(tmp_path, "res_array.gds")
+    with pytest.raises(rings.NetlistError, match="no netlist was given"):
+        rings.check(gds, DUMMIES)
+    code, lines, error = run(capsys, gds, DUMMIES)
+    assert (code, lines) == (2, [])
+    assert "promises dummies" in error
+
+
+def test_netlist_instance_without_terminals_fails(tmp_path, capsys):
+    gds = resistor_array().write(tmp_path, "res_array.gds")
+    netlist = CASES / "res_array_no_terminals.spice"
+    with pytest.raises(rings.NetlistError, match="lacks terminals or a model"):
+        rings.check(gds, DUMMIES, netlist)
+    assert run(capsys, gds, DUMMIES, netlist)[:2] == (2, [])
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("dummy_missing_key", "dummy 1 lacks key net"),
+        ("dummy_empty", "dummy 1 lacks key name, device, net, count, origin"),
+        ("dummy_garbled", "is not valid TOML"),
+        ("dummy_single_table", "has dummy of type dict, expected list"),
+        ("dummy_not_table", "dummy 1 is not a table"),
+        ("dummy_unknown_key", "dummy 1 has unknown key rows"),
+        ("dummy_wrong_type", "dummy 1 has count of type str"),
+        ("dummy_boolean_count", "dummy 1 has count of type bool"),
+        ("dummy_blank_name", "dummy 1 has name ''"),
+        ("dummy_blank_net", "dummy 1 has net 'V SS'"),
+        ("dummy_bad_count", "dummy 1 has count 0, which is below 1"),
+        ("dummy_unknown_origin", "dummy 1 has unknown origin 'habit'"),
+        ("dummy_repeated_name", "names 'res_guard' more than once"),
+        ("neither", "promises no ring and no dummy"),
+    ],
+)
+def test_bad_dummy_promise_fails(tmp_path, capsys, name, message):
+    gds = resistor_array().write(tmp_path, "res_array.gds")
+    promises = CASES / f"{name}.promises.toml"
+    netlist = CASES / "res_array.spice"
+    with pytest.raises(rings.PromiseError) as raised:
+        rings.check(gds, promises, netlist)
+    assert message in str(raised.value)
+    code, lines, error = run(capsys, gds, promises, netlist)
+    assert (code, lines) == (2, [])
+    assert message in error
+
+
+# Promise files as gadmo writes them
+
+
+def test_written_ring_and_dummy_read_back(tmp_path):
+    ring = Ring(name="res_guard", kind="substrate", net="VSS", guards=RESISTOR, count=8, origin="required")
+    dummy = Dummy(name="res_dummies", device=RESISTOR, net="VSS", count=1, origin="request")
+    path = write_promises(tmp_path / "res_array.promises.toml", "res_array", [ring], [dummy])
+    read = rings.read_promises(path)
+    assert (read.cell, read.rings, read.dummies) == ("res_array", (ring,), (dummy,))
+
+
+def test_written_dummies_alone_read_back(tmp_path):
+    dummy = Dummy(name="res_dummies", device=RESISTOR, net="VSS", count=4, origin="request")
+    path = write_promises(tmp_path / "res_array.promises.toml", "res_array", [], [dummy])
+    assert "[[ring]]" not in path.read_text()
+    assert rings.read_promises(path).dummies == (dummy,)
+
+
+@pytest.mark.parametrize("count, origin", [(0, "request"), (4, "habit")], ids=["count_0", "unknown_origin"])
+def test_writer_refuses_a_dummy_it_cannot_keep(tmp_path, count, origin):
+    dummy = Dummy(name="res_dummies", device=RESISTOR, net="VSS", count=count, origin=origin)
+    with pytest.raises(ValueError, match="dummy res_dummies of res_array"):
+        write_promises(tmp_path / "res_array.promises.toml", "res_array", [], [dummy])
+
+
+# Layouts that Magic cannot read
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("layout_garbled", "File pnp_array contained format error"),
+        ("layout_truncated", "File pnp_array contained format error"),
+        ("layout_not_magic", "File pnp_array contained format error"),
+        ("layout_empty_cell", "as an empty cell"),
+    ],
+)
+def test_unreadable_mag_fails_through_the_command_line(tmp_path, name, message):
+    mag = tmp_path / "pnp_array.mag"
+    shutil.copy(CASES / f"{name}.mag", mag)
+
+    # Run the command as a designer types it, Magic included
+    command = [sys.executable, "-m", "gadmo", "check", "rings", str(mag), "--promises", str(GOOD),
+               "--run", str(tmp_path / "run")]
+    print(f"running gadmo check rings on {name}.mag")
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120, cwd=ROOT,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    print(f"exit {result.returncode}: {result.stderr.strip()}")
+
+    assert result.returncode == 2
+    assert "Traceback" not in result.stderr
+    errors = result.stderr.strip().splitlines()
+    assert len(errors) == 1
+    assert str(mag.resolve()) in errors[0]
+    assert message in errors[0]
+    assert "missing =" not in result.stdout

@@ -1,17 +1,19 @@
-"""Guard-ring promise check."""
+"""Guard-ring and dummy promise check."""
 
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 import tomllib
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from gadmo import kit
-from gadmo.promises import KINDS, ORIGINS, Ring
+from gadmo.promises import KINDS, ORIGINS, Dummy, Ring
 
 # Define SKY130 layers
 TAP = (65, 44)
@@ -47,12 +49,20 @@ LABELS = {
 }
 
 # Define promise file keys
-FILE_KEYS = {"cell": str, "ring": list}
+FILE_KEYS = {"cell": str, "ring": list, "dummy": list}
+PROMISE_TABLES = ("ring", "dummy")
 RING_KEYS = {
     "name": str,
     "kind": str,
     "net": str,
     "guards": str,
+    "count": int,
+    "origin": str,
+}
+DUMMY_KEYS = {
+    "name": str,
+    "device": str,
+    "net": str,
     "count": int,
     "origin": str,
 }
@@ -76,6 +86,7 @@ class Promises:
 
     cell: str
     rings: tuple[Ring, ...]
+    dummies: tuple[Dummy, ...]
 
 
 @dataclass
@@ -85,6 +96,15 @@ class Report:
     promised: int
     missing: int
     lines: list[str]
+
+
+@dataclass(frozen=True)
+class Instance:
+    """One subcircuit instance of an extracted netlist."""
+
+    name: str
+    terminals: tuple[str, ...]
+    model: str
 
 
 @dataclass(frozen=True)
@@ -111,25 +131,25 @@ def read_promises(path: Path) -> Promises:
 
     # Check the top-level keys
     where = f"promise file {path}"
-    if "ring" not in data:
-        raise PromiseError(f"{where} promises no ring")
-    _check_keys(data, FILE_KEYS, where)
+    if not any(table in data for table in PROMISE_TABLES):
+        raise PromiseError(f"{where} promises no ring and no dummy")
+    _check_keys(data, FILE_KEYS, where, optional=PROMISE_TABLES)
     cell = _text(data["cell"], "cell", where)
 
-    # Check each ring
-    rings = []
-    for index, table in enumerate(data["ring"], start=1):
-        rings.append(_read_ring(table, f"{where}, ring {index}"))
-    if not rings:
-        raise PromiseError(f"{where} promises no ring")
+    # Check each ring and each dummy
+    rings = [_read_ring(table, f"{where}, ring {index}") for index, table in enumerate(data.get("ring", []), start=1)]
+    dummies = [_read_dummy(table, f"{where}, dummy {index}")
+               for index, table in enumerate(data.get("dummy", []), start=1)]
+    if not rings and not dummies:
+        raise PromiseError(f"{where} promises no ring and no dummy")
 
-    # Reject repeated names
-    names = [ring.name for ring in rings]
+    # Reject names repeated across rings and dummies
+    names = [promise.name for promise in rings + dummies]
     for name in names:
         if names.count(name) > 1:
-            raise PromiseError(f"{where} names ring {name!r} more than once")
+            raise PromiseError(f"{where} names {name!r} more than once")
 
-    return Promises(cell=cell, rings=tuple(rings))
+    return Promises(cell=cell, rings=tuple(rings), dummies=tuple(dummies))
 
 
 def _read_ring(table: object, where: str) -> Ring:
@@ -157,18 +177,42 @@ def _read_ring(table: object, where: str) -> Ring:
     return ring
 
 
-def _check_keys(table: dict, expected: dict[str, type], where: str) -> None:
-    """Demand exactly the expected keys with the expected types."""
+def _read_dummy(table: object, where: str) -> Dummy:
+    """Validate one [[dummy]] table."""
+
+    if not isinstance(table, dict):
+        raise PromiseError(f"{where} is not a table")
+    _check_keys(table, DUMMY_KEYS, where)
+
+    dummy = Dummy(
+        name=_text(table["name"], "name", where),
+        device=_text(table["device"], "device", where),
+        net=_text(table["net"], "net", where),
+        count=table["count"],
+        origin=table["origin"],
+    )
+
+    if dummy.origin not in ORIGINS:
+        raise PromiseError(f"{where} has unknown origin {dummy.origin!r}, expected one of {', '.join(ORIGINS)}")
+    if dummy.count < 1:
+        raise PromiseError(f"{where} has count {dummy.count}, which is below 1")
+    return dummy
+
+
+def _check_keys(table: dict, expected: dict[str, type], where: str, optional: tuple[str, ...] = ()) -> None:
+    """Demand exactly the expected keys with the expected types, leaving out only the optional ones."""
 
     unknown = sorted(set(table) - set(expected))
     if unknown:
         raise PromiseError(f"{where} has unknown key {', '.join(unknown)}")
-    absent = [key for key in expected if key not in table]
+    absent = [key for key in expected if key not in table and key not in optional]
     if absent:
         raise PromiseError(f"{where} lacks key {', '.join(absent)}")
 
     # Refuse booleans for integers, since Python counts bool as int.
     for key, kind in expected.items():
+        if key not in table:
+            continue
         value = table[key]
         if isinstance(value, bool) or not isinstance(value, kind):
             raise PromiseError(f"{where} has {key} of type {type(value).__name__}, expected {kind.__name__}")
@@ -200,8 +244,8 @@ def read_layout(gds: Path, cell: str) -> tuple[db.Layout, db.Cell]:
     return layout, top
 
 
-def netlist_devices(netlist: Path, cell: str) -> dict[str, int]:
-    """Count the subcircuit instances of one cell in an extracted netlist, by model."""
+def netlist_instances(netlist: Path, cell: str) -> list[Instance]:
+    """List the subcircuit instances of one cell in an extracted netlist."""
 
     try:
         text = Path(netlist).read_text()
@@ -216,11 +260,12 @@ def netlist_devices(netlist: Path, cell: str) -> dict[str, int]:
         else:
             lines.append(line)
 
-    # Count instances inside the cell's subcircuit
-    counts: dict[str, int] = {}
+    # Read instances inside the cell's subcircuit
+    instances = []
     inside = found = False
     for line in lines:
-        words = line.split()
+        # Close up blanks around '=' so that a parameter stays one word
+        words = re.sub(r"\s*=\s*", "=", line).split()
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
@@ -230,12 +275,12 @@ def netlist_devices(netlist: Path, cell: str) -> dict[str, int]:
             inside = False
         elif inside and keyword.startswith("x"):
             plain = [word for word in words[1:] if "=" not in word]
-            if not plain:
-                raise NetlistError(f"netlist {netlist} has an instance with no model: {line.strip()}")
-            counts[plain[-1]] = counts.get(plain[-1], 0) + 1
+            if len(plain) < 2:
+                raise NetlistError(f"netlist {netlist} has an instance that lacks terminals or a model: {line.strip()}")
+            instances.append(Instance(name=words[0], terminals=tuple(plain[:-1]), model=plain[-1]))
     if not found:
         raise NetlistError(f"netlist {netlist} holds no subcircuit {cell}")
-    return counts
+    return instances
 
 
 def _flat(layout: db.Layout, top: db.Cell, layer: tuple[int, int]) -> db.Region:
@@ -259,29 +304,30 @@ def _top_texts(layout: db.Layout, top: db.Cell, layer: tuple[int, int]) -> db.Te
 
 
 def guarded_boxes(layout: db.Layout, top: db.Cell, name: str) -> list[db.Box]:
-    """Find every instance of a cell below the top, as boxes in top coordinates."""
+    """Find every instance of the cells that draw a device or a fixed cell, as boxes in top coordinates."""
 
-    target = layout.cell(name)
-    if target is None:
-        return []
-    if target.cell_index() == top.cell_index():
-        raise LayoutError(f"cell {name} is the top cell itself and cannot be guarded")
-    if target.bbox().empty():
-        raise LayoutError(f"cell {name} has no shapes, so a ring cannot be judged around it")
+    # Match a fixed cell by name, and a generated device by each of its hashed cell names
+    pattern = kit.cells_of_device(name)
+    targets = {cell.cell_index(): cell for cell in layout.each_cell() if pattern.fullmatch(cell.name)}
+    for target in targets.values():
+        if target.cell_index() == top.cell_index():
+            raise LayoutError(f"cell {target.name} is the top cell itself and cannot be guarded")
+        if target.bbox().empty():
+            raise LayoutError(f"cell {target.name} has no shapes, so a ring cannot be judged around it")
 
-    # Descend only into cells that hold the target somewhere
-    callers = set(target.caller_cells())
+    # Descend only into cells that hold a target somewhere
+    callers = {caller for target in targets.values() for caller in target.caller_cells()}
     boxes: list[db.Box] = []
 
     def descend(cell: db.Cell, trans: db.ICplxTrans) -> None:
         for instance in cell.each_inst():
             index = instance.cell_index
-            if index != target.cell_index() and index not in callers:
+            if index not in targets and index not in callers:
                 continue
             for placement in instance.cell_inst.each_cplx_trans():
                 full = trans * placement
-                if index == target.cell_index():
-                    boxes.append(target.bbox().transformed(full))
+                if index in targets:
+                    boxes.append(targets[index].bbox().transformed(full))
                 else:
                     descend(layout.cell(index), full)
 
@@ -415,13 +461,45 @@ def judge(ring: Ring, layout: db.Layout, top: db.Cell, connectivity: Connectivit
     return False, f"{head} MISSING, {which} is on a net labelled {' and '.join(sorted(names))} (shorted)"
 
 
+def judge_dummy(dummy: Dummy, instances: list[Instance]) -> tuple[bool, str]:
+    """Decide one dummy promise on the extracted netlist and word its report line."""
+
+    head = f"dummy {dummy.name}:"
+
+    # Count the units with every terminal on the net
+    tied = sum(
+        1 for instance in instances
+        if instance.model == dummy.device and all(terminal == dummy.net for terminal in instance.terminals)
+    )
+    held = f"the extracted netlist holds {tied} {dummy.device} with every terminal on {dummy.net}"
+
+    # Word the line, naming a surplus as a possible short
+    if tied == dummy.count:
+        return True, f"{head} found {tied} of {dummy.count} {dummy.device} with every terminal on {dummy.net}"
+    if tied > dummy.count:
+        return False, (
+            f"{head} MISSING, {held} where {dummy.count} are promised, "
+            f"so an active unit may be shorted to {dummy.net}"
+        )
+    return False, f"{head} MISSING, {held} where {dummy.count} are promised"
+
+
 def check(gds: Path, promises: Path, netlist: Path | None = None) -> Report:
-    """Check every guard-ring promise of a layout, and of its extracted netlist when given."""
+    """Check every ring and dummy promise of a layout, and of its extracted netlist when given."""
 
     promised = read_promises(Path(promises))
+
+    # Refuse dummies without a netlist, since only extraction shows their terminals
+    if promised.dummies and netlist is None:
+        raise NetlistError(
+            f"promise file {promises} promises dummies, which only the extracted netlist shows, and no netlist was given"
+        )
+
+    # Read the layout and the netlist
     layout, top = read_layout(Path(gds), promised.cell)
-    connectivity = Connectivity(layout, top)
-    devices = None if netlist is None else netlist_devices(Path(netlist), promised.cell)
+    connectivity = Connectivity(layout, top) if promised.rings else None
+    instances = None if netlist is None else netlist_instances(Path(netlist), promised.cell)
+    devices = None if instances is None else Counter(instance.model for instance in instances)
 
     # Judge each promise
     lines = []
@@ -430,20 +508,27 @@ def check(gds: Path, promises: Path, netlist: Path | None = None) -> Report:
         found, line = judge(ring, layout, top, connectivity, devices)
         missing += 0 if found else 1
         lines.append(line)
+    for dummy in promised.dummies:
+        found, line = judge_dummy(dummy, instances)
+        missing += 0 if found else 1
+        lines.append(line)
 
     # Close with the two figures
-    lines.append(f"promised = {len(promised.rings)}")
+    promised_count = len(promised.rings) + len(promised.dummies)
+    lines.append(f"promised = {promised_count}")
     lines.append(f"missing = {missing}")
-    return Report(promised=len(promised.rings), missing=missing, lines=lines)
+    return Report(promised=promised_count, missing=missing, lines=lines)
 
 
 def main(argv: list[str]) -> int:
     """Run the check from the command line and return the exit code."""
 
-    parser = argparse.ArgumentParser(prog="gadmo check rings", description="Check the guard rings a layout promises.")
+    parser = argparse.ArgumentParser(prog="gadmo check rings",
+                                     description="Check the guard rings and dummies a layout promises.")
     parser.add_argument("gds", type=Path, metavar="GDS", help="layout as Magic writes it")
     parser.add_argument("--promises", type=Path, metavar="FILE", help="promise file (default: GDS with suffix .promises.toml)")
-    parser.add_argument("--netlist", type=Path, metavar="SPICE", help="extracted netlist that must hold the guarded devices")
+    parser.add_argument("--netlist", type=Path, metavar="SPICE",
+                        help="extracted netlist that must hold the guarded devices and the dummies")
     parser.add_argument("--figures", action="store_true",
                         help="leave the verdict to the caller: exit 0 once the figures are printed, 2 when the check cannot run")
 

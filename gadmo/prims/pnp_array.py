@@ -1,11 +1,10 @@
 """Common-centroid PNP array."""
 
-import re
 import shutil
-from dataclasses import dataclass
 from pathlib import Path
 
 from gadmo import kit, magic, patterns, promises
+from gadmo.prims.common import RING_WIDTH, Built, PrimitiveError, check_cell, substrate_ring
 
 # Emitter pads and straps
 PAD_HALF = 0.8
@@ -15,33 +14,12 @@ STRAP_HALF = 0.5
 
 # Guard ring, spaced from the units' own collector rings so that it stays a ring of its own
 RING_GAP = 1.5
-RING_WIDTH = 0.6
-CONTACT_INSET = 0.17
-CONTACT_WIDTH = 0.26
 
 # Port pads below the ring
 PORT_DROP = 1.3
 PORT_SIZE = 1.6
 
-# Cell names that Magic saves as a file and loads in Tcl without quoting. Leave the kit's prefix to the cells
-# that its generator places, since a cell of that name could stand in for the units.
-CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
-KIT_CELL_PREFIX = "sky130_"
 RATIOS = "the PNP array takes a ratio whose 1 + ratio is an odd square of 9 or more, such as 8, 24 or 48"
-
-
-class PrimitiveError(ValueError):
-    """A request that a primitive refuses before it writes anything."""
-
-
-@dataclass(frozen=True)
-class Built:
-    """What one primitive run wrote."""
-
-    cell: str
-    tcl: Path
-    mag: Path
-    promises: Path
 
 
 def pnp_array(ratio=8, pattern="centroid", guard="ring", device="pnp_05v5",
@@ -164,18 +142,8 @@ class _Drawing:
 
     def ring(self):
         """Draw the substrate guard ring with li and metal 1 over it."""
-        s = self.script
-        s.comment("Substrate guard ring")
         low, high_x, high_y = self.ring_low, self.width - self.ring_low, self.height - self.ring_low
-        for layer, inset, width in (("psubdiff", 0, RING_WIDTH), ("locali", 0, RING_WIDTH),
-                                    ("metal1", 0, RING_WIDTH),
-                                    ("psubdiffcont", CONTACT_INSET, CONTACT_WIDTH),
-                                    ("viali", CONTACT_INSET, CONTACT_WIDTH)):
-            x0, y0, x1, y1 = low + inset, low + inset, high_x - inset, high_y - inset
-            s.rect(layer, x0, y0, x1, y0 + width)
-            s.rect(layer, x0, y1 - width, x1, y1)
-            s.rect(layer, x0, y0, x0 + width, y1)
-            s.rect(layer, x1 - width, y0, x1, y1)
+        substrate_ring(self.script, low, low, high_x, high_y)
 
     def ring_strap(self):
         """Strap the ring to the VSS port."""
@@ -218,13 +186,7 @@ def check(ratio=8, pattern="centroid", guard="ring", device="pnp_05v5", cell="pn
             f"a {rows} x {columns} array leaves Q2 no path around Q1; the PNP array needs 3 x 3 or more, and {RATIOS}")
 
     # Check the cell name and the folders
-    if not isinstance(cell, str) or not CELL_NAME.fullmatch(cell) or cell.startswith(KIT_CELL_PREFIX):
-        raise PrimitiveError(f"the cell name {cell!r} is refused, since Magic saves the cell as a file and loads it by "
-                             f"name in Tcl; give letters, digits and underscores that begin with a letter and not with "
-                             f"the kit's {KIT_CELL_PREFIX}, such as pnp_array")
-    for folder, name in ((out, "output"), (runs, "run")):
-        if Path(folder).exists() and not Path(folder).is_dir():
-            raise PrimitiveError(f"the {name} folder {folder} is a file; give a folder, new or existing")
+    check_cell(cell, out, runs, "pnp_array")
     return unit, placement
 
 

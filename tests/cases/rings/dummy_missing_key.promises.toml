@@ -1,0 +1,8 @@
+# Promises of res_array, a dummy without its net
+cell = "res_array"
+
+[[dummy]]
+name = "res_dummies"
+device = "sky130_fd_pr__res_xhigh_po_0p35"
+count = 4
+origin = "request"

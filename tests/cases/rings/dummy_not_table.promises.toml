@@ -1,0 +1,3 @@
+# Promises of res_array, a dummy list that holds a string
+cell = "res_array"
+dummy = ["res_dummies"]

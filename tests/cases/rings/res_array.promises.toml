@@ -1,0 +1,17 @@
+# Promises of res_array, a ring around eight units and four dummies on VSS
+cell = "res_array"
+
+[[ring]]
+name = "res_guard"
+kind = "substrate"
+net = "VSS"
+guards = "sky130_fd_pr__res_xhigh_po_0p35"
+count = 8
+origin = "required"
+
+[[dummy]]
+name = "res_dummies"
+device = "sky130_fd_pr__res_xhigh_po_0p35"
+net = "VSS"
+count = 4
+origin = "request"
