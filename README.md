@@ -4,7 +4,7 @@ gadmo draws SKY130 analog layouts from a small set of primitives and builds from
 
 | block | what it is | state |
 |---|---|---|
-| bgr500 | self-biased bandgap, VREF = 500 mV, under 3 uA | PNP array signed off as a cell. Sizing, schematic, DC, start-up, mismatch and loop benches on the schematic. Resistor array, mirror and block layout to come |
+| bgr500 | self-biased bandgap, VREF = 500 mV, under 3 uA | PNP array and resistor arrays signed off as cells. Sizing, schematic, DC, start-up, mismatch and loop benches on the schematic. Mirror and block layout to come |
 | amux4 | 4:1 thick-oxide analog test mux | not built yet |
 | apad | analog pad with dual diodes and clamp | not built yet |
 
@@ -49,7 +49,7 @@ make          # makes .venv, builds every layout and netlist from source, runs s
 make check    # unit tests, then signoff run on every configuration, whole, then prints signoff/pending
 ```
 
-`make check` depends on the build alone, so CI signs bgr500 off once. The build sizes bgr500 from the committed tables, netlists its schematic and draws the PNP array. `.ci/run` checks the tools and the kit, makes its own `.venv` with the pinned packages of `pyproject.toml`, and calls `make check`.
+`make check` depends on the build alone, so CI signs bgr500 off once. The build sizes bgr500 from the committed tables, netlists its schematics and draws the PNP array and the two resistor arrays. `.ci/run` checks the tools and the kit, makes its own `.venv` with the pinned packages of `pyproject.toml`, and calls `make check`.
 
 ## The PNP array
 
@@ -78,6 +78,71 @@ This writes `build/prims/pnp_array.promises.toml` first, then the Magic Tcl and 
 The enclosed area equals the hand value (2 x 6.44 + 6.70 + 2 x 1.5)^2 = 509.86 um2, which `tests/test_pnp_array.py` checks.
 
 Other ratios that fill an odd square of 3 x 3 or more are drawn the same way. A ratio of 24 (5 x 5) was drawn once outside CI, with a SPICE schematic of 25 units, and `signoff run --only drc,lvs,spec` found it clean in DRC and LVS with its ring found. CI builds only the ratio 8 array of bgr500.
+
+## The resistor array
+
+`res_array` is an interdigitated array of `res_xhigh_po` units, the primitive from which bgr500's R1, R2A, R2B and R3 are drawn. The units stand side by side in rows, each drawn by the kit's generator without its own guard ring. Each resistor's units are joined in series by metal 2 straps at the unit ends, row changes and ends run on metal 3 lanes beside the ring, and the ends come out as ports below the ring. Every unit's bulk is the substrate, which the substrate guard ring ties to VSS through li and metal 1.
+
+The placement comes from `patterns.interdigit`. It deals the units in slot pairs that mirror each other through the array's centre, in turn to the resistor furthest behind its share, so each resistor's units spread over the whole array and a resistor of an even count sits exactly at the centre. A resistor of an odd count has one unit left over. One such unit takes the centre slot of an odd array, and the others share the pairs nearest the centre, so each sits off centre by that slot's distance over its count.
+
+`--dummies D` puts D dummy units at both ends of every row and a dummy row above and below the array. Each dummy is covered by a metal 1 strip from head to head that reaches the ring, so both its ends and its bulk are on VSS.
+
+```
+gadmo prim res-array --device res_xhigh_po_0p35 --units 24 --interdigit R1,R2,R3 --dummies 2
+```
+
+This writes `build/prims/res_array.promises.toml` first, then the Magic Tcl, the `.mag` and the generated unit cell beside it. The same call in Python is `prims.res_array(device="res_xhigh_po_0p35", units=24, interdigit="R1,R2,R3", dummies=2)`.
+
+| option | takes |
+|---|---|
+| `--device` | an xhigh_po width that the kit's generator draws: `res_xhigh_po_0p35`, `_0p69`, `_1p41`, `_2p85` or `_5p73` |
+| `--units` | the active units of all resistors together |
+| `--interdigit` | names that share the units equally (`R1,R2,R3`), or `NAME:COUNT` entries that add up to the units (`R1:8,R2A:87,R2B:87,R3:36`) |
+| `--dummies` | dummies at each row end, with a dummy row above and below when 1 or more |
+| `--length` | the unit length in um. Without it, the length comes from `--sizing`, or from `build/bgr500.sizing.json` when that exists |
+| `--rows` | the active rows, a count that divides the units. The default gives the squarest array |
+
+A request that cannot be drawn ends in one line on stderr and exit 2: an unknown device (such as `nokit`), counts that do not divide or add up, a name given twice, a negative dummy count, a length that is not a positive number on the 0.005 um grid, rows that do not divide the units, and a missing or garbled sizing.
+
+### Ports of the example
+
+| port | layer | connects |
+|---|---|---|
+| R1_P, R1_N | metal 3 | the ends of R1, eight units in series |
+| R2_P, R2_N | metal 3 | the ends of R2 |
+| R3_P, R3_N | metal 3 | the ends of R3 |
+| VSS | metal 2 | the guard ring, the dummies and, through the substrate, every unit's bulk |
+
+### Centroid offsets
+
+The offset is each resistor's centroid less the centroid of all active units, printed by `gadmo prim res-array`. The hand calculations in `tests/test_patterns.py` and `tests/test_res_array.py` hold the same values.
+
+| array | resistor | units | x offset | y offset | why |
+|---|---|---|---|---|---|
+| example, one row of 24 | R1, R2, R3 | 8 each | 0 | 0 | four mirrored pairs each |
+| first cut, two rows of 109 | R1 | 8 | 0 | 0 | four mirrored pairs |
+| first cut | R2A | 87 | 0 | -0.2082 um | its leftover unit sits below the centre, half a row pitch of 36.23 um over 87 |
+| first cut | R2B | 87 | 0 | +0.2082 um | its leftover unit sits above the centre |
+| first cut | R3 | 36 | 0 | 0 | 18 mirrored pairs |
+
+### Results
+
+Both arrays are cells of `signoff/bgr500.toml`, built by `make prims`. The first cut is `res_firstcut`, drawn with the plan's counts (`--device res_xhigh_po_1p41 --units 218 --interdigit R1:8,R2A:87,R2B:87,R3:36 --dummies 2`) against its own schematic `xschem/res_firstcut.sch`. The figures come from `signoff run signoff/bgr500.toml` inside the clean-clone `bash .ci/run` of commit 6dc89cc on 2 cores, and a run of the same commit on 6 cores wrote the same figures.
+
+| result | example `res_array` | first cut `res_firstcut` |
+|---|---|---|
+| DRC, kit KLayout deck and Magic full rules | no violation | no violation |
+| LVS with pins and device sizes | 84 devices and 7 ports match | 452 devices and 9 ports match |
+| area | 3003.4 um2 | 31170 um2 |
+| wiring capacitance | 66.95 fF | 757.2 fF |
+| ring promise, bench `rings` | found on VSS around 84 units, 2270.95 um2 enclosed | found on VSS around 452 units, 28725.51 um2 enclosed |
+| dummy promise, bench `rings` | 60 of 60 with every terminal on VSS | 234 of 234 with every terminal on VSS |
+
+The example's enclosed area equals the hand value in `tests/test_res_array.py`, (27 x 0.83 + 0.35 + 0.96) x (3 x 29.06 + 2 x 3.8 + 0.96) = 2270.95 um2. The planted faults `res_dummy_removed` and `res_ring_strap_cut` each fail `spec:promises` in the same run.
+
+The first cut costs CI little. Drawing it took 0.8 s, and `signoff run signoff/bgr500.toml --only drc,lvs` of all three drawn cells took 5.9 s on this machine. Each unit after the first is a copy of the generator's cell, since calling the generator 452 times took 12.7 s.
+
+The first cut is 31,170 um2, twice the plan's estimate of about 15,000 um2 for the resistor body with spacing and dummies. Its two full-length dummy rows hold half of its rows, and the plan's stretch limit for the whole block is 40,000 um2. bgr500's sizing now asks for R2A 92, R2B 89 and 32 units of RZ, not the first cut's counts. The block's own array comes with the block layout.
 
 ## bgr500 sizing and schematic
 
@@ -133,11 +198,11 @@ Every DC, AC, noise and loop deck starts ngspice from a `.nodeset` of every node
 gadmo check rings build/prims/pnp_array.mag
 ```
 
-The check writes the `.mag` to GDS with Magic, then traces it with KLayout's netlist extraction. A promised ring counts only when it encloses every instance of the devices it guards and lies on its named net through drawn conductors, never through the substrate. It prints one line per promise, then `promised` and `missing`, and exits 1 when anything is missing and 2 when it cannot run. A promise file that is missing, empty or garbled fails.
+The check writes the `.mag` to GDS with Magic, then traces it with KLayout's netlist extraction. A promised ring counts only when it encloses every instance of the devices it guards and lies on its named net through drawn conductors, never through the substrate. A ring may guard a fixed kit cell, such as the PNP unit, or a device that the kit's generator draws, such as `sky130_fd_pr__res_xhigh_po_0p35`, whose cells carry Magic's parameter hash in their names. A promised dummy counts only when the extracted netlist holds it with every terminal on its net, so dummy promises need `--netlist`. The check prints one line per ring and per dummy, then one `promised` and one `missing` for all of them, and exits 1 when anything is missing and 2 when it cannot run. A promise file that is missing, empty or garbled fails, and so does a `.mag` that Magic cannot read or reads as an empty cell.
 
 | option | effect |
 |---|---|
-| `--netlist SPICE` | also demands that the extracted netlist holds the promised number of devices |
+| `--netlist SPICE` | also demands that the extracted netlist holds the promised number of guarded devices, and judges the dummies |
 | `--figures` | exits 0 once the figures are printed, and leaves the verdict to the caller, as the `rings` bench of signoff does |
 | `--run DIR` | the folder for Magic's GDS |
 
