@@ -1,8 +1,11 @@
 """Shared parts of the primitives."""
 
 import re
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
+
+from gadmo import magic
 
 # Cell names that Magic saves as a file and loads in Tcl without quoting. Leave the kit's prefix to the cells
 # that its generator places, since a cell of that name could stand in for the units.
@@ -52,3 +55,19 @@ def substrate_ring(script, x0, y0, x1, y1):
         script.rect(layer, low_x, high_y - width, high_x, high_y)
         script.rect(layer, low_x, low_y, low_x + width, high_y)
         script.rect(layer, high_x - width, low_y, high_x, high_y)
+
+
+def save(script, cell, out, runs):
+    """Write a cell's script beside it, run Magic on it in a fresh run folder, and return the script and the .mag."""
+    tcl = Path(out) / f"{cell}.tcl"
+    mag = Path(out) / f"{cell}.mag"
+    folder = Path(runs) / cell
+    shutil.rmtree(folder, ignore_errors=True)
+    text = script.text(mag.resolve())
+    tcl.write_text(text)
+    if mag.exists():
+        mag.unlink()
+    magic.run(text, folder, cell)
+    if not mag.is_file():
+        raise magic.MagicError(f"magic saved no {mag}")
+    return tcl, mag

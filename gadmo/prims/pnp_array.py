@@ -1,10 +1,9 @@
 """Common-centroid PNP array."""
 
-import shutil
 from pathlib import Path
 
 from gadmo import kit, magic, patterns, promises
-from gadmo.prims.common import RING_WIDTH, Built, PrimitiveError, check_cell, substrate_ring
+from gadmo.prims.common import RING_WIDTH, Built, check_cell, save, substrate_ring
 
 # Emitter pads and straps
 PAD_HALF = 0.8
@@ -49,17 +48,7 @@ def pnp_array(ratio=8, pattern="centroid", guard="ring", device="pnp_05v5",
     drawing.ports()
 
     # Run Magic in a fresh folder of its own
-    tcl = out / f"{cell}.tcl"
-    mag = out / f"{cell}.mag"
-    folder = Path(runs) / cell
-    shutil.rmtree(folder, ignore_errors=True)
-    text = drawing.script.text(mag.resolve())
-    tcl.write_text(text)
-    if mag.exists():
-        mag.unlink()
-    magic.run(text, folder, cell)
-    if not mag.is_file():
-        raise magic.MagicError(f"magic saved no {mag}")
+    tcl, mag = save(drawing.script, cell, out, runs)
     return Built(cell=cell, tcl=tcl, mag=mag, promises=promise_file)
 
 

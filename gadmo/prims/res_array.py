@@ -2,12 +2,11 @@
 
 import json
 import math
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from gadmo import kit, magic, patterns, promises
-from gadmo.prims.common import RING_WIDTH, Built, PrimitiveError, check_cell, substrate_ring
+from gadmo.prims.common import RING_WIDTH, Built, PrimitiveError, check_cell, save, substrate_ring
 
 # Metal 1 stubs from the unit heads, metal 2 tracks along the channels between rows, metal 3 lanes beside the ring
 STUB_WIDTH = 0.26
@@ -84,18 +83,8 @@ def res_array(device="res_xhigh_po_0p35", units=24, interdigit="R1,R2,R3", dummi
     drawing.ports()
 
     # Run Magic in a fresh folder of its own
-    tcl = out / f"{cell}.tcl"
-    mag = out / f"{cell}.mag"
-    folder = Path(runs) / cell
-    shutil.rmtree(folder, ignore_errors=True)
-    drawing.script.save_generated(plan.unit.device, mag.resolve().parent)
-    text = drawing.script.text(mag.resolve())
-    tcl.write_text(text)
-    if mag.exists():
-        mag.unlink()
-    magic.run(text, folder, cell)
-    if not mag.is_file():
-        raise magic.MagicError(f"magic saved no {mag}")
+    drawing.script.save_generated(plan.unit.device, out.resolve())
+    tcl, mag = save(drawing.script, cell, out, runs)
     return ResistorArray(cell=cell, tcl=tcl, mag=mag, promises=promise_file, offsets=drawing.offsets(),
                          size_um=drawing.size(), length_from=plan.length_from)
 
