@@ -33,6 +33,7 @@ prims: sizing
 		--sizing build/bgr500.sizing.json
 	$(GADMO) prim res-array --device res_xhigh_po_1p41 --units 218 --interdigit R1:8,R2A:87,R2B:87,R3:36 --dummies 2 \
 		--sizing build/bgr500.sizing.json --cell res_firstcut
+	$(GADMO) prim mirror --device pfet_g5v0d10v5 --ratio 1:1:1 --cascode
 
 # Sizing of bgr500 from the committed characterisation and sweep tables
 sizing:
@@ -44,6 +45,7 @@ netlists:
 	$(GADMO) netlist xschem/pnp_array.sch
 	$(GADMO) netlist xschem/res_array.sch
 	$(GADMO) netlist xschem/res_firstcut.sch
+	$(GADMO) netlist xschem/mirror.sch
 	$(GADMO) netlist xschem/bgr500.sch
 
 # Unit tests, every configuration whole, then the open items
@@ -105,3 +107,9 @@ loop-study: build
 nodeset: build
 	$(PYTHON) probes/nodeset.py
 
+
+# Output currents of the mirror example at tt, extracted and on its schematic, outside CI
+.PHONY: mirror-ratio
+mirror-ratio: build
+	signoff sim probes/mirror_ratio.toml ratio --corner tt
+	signoff sim probes/mirror_ratio.toml ratio --corner tt --schematic

@@ -64,6 +64,19 @@ def main(argv=None) -> int:
     res.add_argument("--cell", default="res_array", help="the cell name, letters, digits and underscores from a letter")
     res.add_argument("--out", default="build/prims", help="the folder for the cell, its script and its promises")
 
+    # gadmo prim mirror
+    mos = kinds.add_parser("mirror", help="MOS current mirror of series-segment units with cascodes, dummies and well tie")
+    mos.add_argument("--device", default="pfet_g5v0d10v5", help=f"a thick-oxide MOS: {_listed(sorted(kit.MOS_DEVICES))}")
+    mos.add_argument("--ratio", default="1:1:1", help="the unit count of each output joined by colons, such as 1:1:1 or 2:1:1")
+    mos.add_argument("--cascode", action="store_true", help="add a cascode device above each unit")
+    mos.add_argument("--w", type=_size_um("w"), help="the segment width in um (default 12, or the sizing's)")
+    mos.add_argument("--l", type=_size_um("l"), help="the segment length in um (default 20, or the sizing's)")
+    mos.add_argument("--segments", type=_whole(lambda: "give the series segments of a unit, 1 or more, such as 3"),
+                     help="the series segments of a unit, 1 or more (default 3, or the sizing's)")
+    mos.add_argument("--sizing", help="the sizing JSON whose MPA (PMOS) or ML1 (NMOS) gives the unit, and MCA the cascode")
+    mos.add_argument("--cell", default="mirror", help="the cell name, letters, digits and underscores from a letter")
+    mos.add_argument("--out", default="build/prims", help="the folder for the cell, its script and its promises")
+
     # gadmo size bgr500
     size = commands.add_parser("size", help="size a block and print its sizing JSON")
     blocks = size.add_subparsers(dest="block", required=True)
@@ -212,6 +225,21 @@ def _length(text: str) -> float:
     return length
 
 
+def _size_um(name: str):
+    """Return an argparse type that reads a device size in um, refusing one that is not a positive number."""
+
+    def size(text: str) -> float:
+        try:
+            value = float(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a size in um; give --{name} such as 12") from None
+        if not math.isfinite(value) or value <= 0:
+            raise argparse.ArgumentTypeError(f"--{name} {text!r} is refused; give a positive size in um, such as 12")
+        return value
+
+    return size
+
+
 def _new_file(path: Path, suffix: str, what: str) -> Path:
     """Refuse an output file of the wrong kind, or one whose place is taken by a folder or under a file."""
     if path.suffix != suffix or path.is_dir() or any(parent.exists() and not parent.is_dir() for parent in path.parents):
@@ -230,6 +258,8 @@ def _prim(args) -> int:
     """Draw one primitive."""
     if args.primitive == "res-array":
         return _res_array(args)
+    if args.primitive == "mirror":
+        return _mirror(args)
 
     # Check the request before drawing
     if args.ratio > largest_ratio():
@@ -264,6 +294,27 @@ def _res_array(args) -> int:
     for name, (x, y) in built.offsets.items():
         print(f"gadmo: {name} centroid offset x {x + 0.0:.4f} um, y {y + 0.0:.4f} um")
     print(f"gadmo: outline {built.size_um[0]:.2f} x {built.size_um[1]:.2f} um with ring, lanes and ports")
+    return 0
+
+
+def _mirror(args) -> int:
+    """Draw one mirror and print each output's centroid offset."""
+    # Check the request before drawing
+    request = dict(device=args.device, ratio=args.ratio, cascode=args.cascode, w=args.w, l=args.l,
+                   segments=args.segments, sizing=args.sizing, cell=args.cell, out=args.out)
+    plan = prims.check_mirror(**request)
+    unit = plan.unit
+    cascode = (f", cascodes of {plan.cascode.width_um:g}/{plan.cascode.length_um:g}" if plan.cascode else
+               ", no cascodes")
+    print(f"gadmo: drawing {args.cell} ({args.device}, ratio {args.ratio}, units of {plan.segments} segments of "
+          f"W/L {unit.width_um:g}/{unit.length_um:g}{cascode}, sizes from {plan.sizes_from})", flush=True)
+
+    built = prims.mirror(**request)
+    for path in (built.promises, built.tcl, built.mag):
+        print(f"gadmo: wrote {path}")
+    for name, (x, y) in built.offsets.items():
+        print(f"gadmo: {name} centroid offset x {x + 0.0:.4f} um, y {y + 0.0:.4f} um")
+    print(f"gadmo: outline {built.size_um[0]:.2f} x {built.size_um[1]:.2f} um with ring and ports")
     return 0
 
 

@@ -95,8 +95,8 @@ def device_of_cell(cell: str) -> str:
         if unit.cell == cell:
             return unit.device
 
-    # Match a generated resistor cell by its device name and Magic's parameter hash
-    for device in RESISTOR_DEVICES.values():
+    # Match a generated cell by its device name and Magic's parameter hash
+    for device in generated_devices():
         if cell == device or re.fullmatch(re.escape(device) + GENCELL_SUFFIX, cell):
             return device
     raise KitError(f"gadmo knows no device drawn by the cell {cell}")
@@ -107,7 +107,7 @@ def cells_of_device(name: str) -> re.Pattern:
     for unit in PNP_UNITS.values():
         if name in (unit.cell, unit.device):
             return re.compile(re.escape(unit.cell))
-    if name in RESISTOR_DEVICES.values():
+    if name in generated_devices():
         return re.compile(re.escape(name) + GENCELL_SUFFIX)
     return re.compile(re.escape(name))
 
@@ -170,3 +170,73 @@ def resistor_unit(short: str, length_um: float) -> ResistorUnit:
         raise KitError(f"a unit length of {length_um} um is off the {GRID_UM} um grid; give a multiple of {GRID_UM}")
     return ResistorUnit(short=short, device=RESISTOR_DEVICES[short], gencell=f"sky130::{RESISTOR_DEVICES[short]}",
                         width_um=RESISTOR_WIDTHS[short], length_um=float(length_um))
+
+
+# Thick-oxide MOS
+
+@dataclass(frozen=True)
+class MosUnit:
+    """One thick-oxide MOS segment as the kit's generator places it with guard 0, nf 1 and its gate contact on top.
+
+    Offsets are read off the generator's cells, in um from the cell's origin: the diffusion runs from
+    -W/2 + diffusion_shift to W/2 + diffusion_shift, the gate contact's metal 1 from W/2 + gate_metal[0] to
+    W/2 + gate_metal[1], and each diffusion contact's metal 1 from L/2 + 0.03 to L/2 + 0.26 on either side.
+    """
+
+    short: str
+    device: str
+    gencell: str
+    polarity: str
+    width_um: float
+    length_um: float
+    diffusion_shift: float
+    gate_metal: tuple[float, float]
+    outline_low: tuple[float, float]
+    rail: str
+    gate_port: str
+    well: str
+
+    @property
+    def gate_metal_y(self) -> tuple[float, float]:
+        """Gate contact metal 1 from the cell's origin."""
+        return (on_grid(self.width_um / 2 + self.gate_metal[0]), on_grid(self.width_um / 2 + self.gate_metal[1]))
+
+    @property
+    def diffusion_y(self) -> tuple[float, float]:
+        """Diffusion from the cell's origin."""
+        return (on_grid(-self.width_um / 2 + self.diffusion_shift), on_grid(self.width_um / 2 + self.diffusion_shift))
+
+    @property
+    def lower_left(self) -> tuple[float, float]:
+        """Lower left of the generated cell's outline from its origin, where Magic places it."""
+        return (on_grid(-self.length_um / 2 - self.outline_low[0]), on_grid(-self.width_um / 2 - self.outline_low[1]))
+
+
+MOS_CONTACT_METAL = (0.03, 0.26)
+MOS_LENGTH_MIN_UM = 0.5
+MOS_WIDTH_MIN_UM = 0.42
+MOS_DEVICES = {
+    "pfet_g5v0d10v5": dict(polarity="p", diffusion_shift=-0.18, gate_metal=(0.025, 0.255), outline_low=(0.47, 0.49),
+                           rail="VDD", gate_port="VBP", well="nwell"),
+    "nfet_g5v0d10v5": dict(polarity="n", diffusion_shift=-0.155, gate_metal=(0.005, 0.235),
+                           outline_low=(0.29, 0.285), rail="VSS", gate_port="VBN", well="substrate"),
+}
+
+
+def mos_unit(short: str, width_um: float, length_um: float) -> MosUnit:
+    """Return a thick-oxide MOS segment for a short device name, a width and a length in um."""
+    if short not in MOS_DEVICES:
+        raise KitError(f"unknown MOS device {short!r}; gadmo's mirror takes {' or '.join(sorted(MOS_DEVICES))}")
+    for name, value, least in (("width", width_um, MOS_WIDTH_MIN_UM), ("length", length_um, MOS_LENGTH_MIN_UM)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= least:
+            raise KitError(f"a {name} of {value!r} um is refused; the kit's generator draws {least} um or more")
+        if on_grid(value) != round(value, 6):
+            raise KitError(f"a {name} of {value} um is off the {GRID_UM} um grid; give a multiple of {GRID_UM}")
+    device = f"sky130_fd_pr__{short}"
+    return MosUnit(short=short, device=device, gencell=f"sky130::{device}", width_um=float(width_um),
+                   length_um=float(length_um), **MOS_DEVICES[short])
+
+
+def generated_devices():
+    """Return the device names whose cells the kit's generator names with a hash."""
+    return list(RESISTOR_DEVICES.values()) + [f"sky130_fd_pr__{short}" for short in MOS_DEVICES]

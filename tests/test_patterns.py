@@ -144,3 +144,35 @@ def test_refused_interdigitation(spec, units, message):
 def test_rows_that_do_not_divide_are_refused(rows, message):
     with pytest.raises(patterns.PatternError, match=message):
         patterns.interdigit({"R1": 8, "R2": 8, "R3": 8}, rows=rows)
+
+
+# Mirror ratios
+
+def test_ratio_1_1_1_puts_out1_in_the_centre():
+    placement = patterns.interdigit(patterns.mirror_counts("1:1:1"))
+
+    # Hand calculation: OUT1 takes the centre column, OUT2 and OUT3 one column either side
+    assert placement == (("OUT2", "OUT1", "OUT3"),)
+    assert [patterns.centre_of(placement, name)[0] for name in ("OUT1", "OUT2", "OUT3")] == [1.0, 0.0, 2.0]
+
+
+def test_ratio_2_1_1_mirrors_out1_about_the_centre():
+    placement = patterns.interdigit(patterns.mirror_counts("2:1:1"))
+
+    # Hand calculation: OUT1 sits at columns 0 and 3, mean 1.5, and OUT2 and OUT3 half a column either side
+    assert placement == (("OUT1", "OUT2", "OUT3", "OUT1"),)
+    assert [patterns.centre_of(placement, name)[0] for name in ("OUT1", "OUT2", "OUT3")] == [1.5, 1.0, 2.0]
+
+
+@pytest.mark.parametrize("ratio, message", [
+    ("1:-1", "gives an output -1 units"),
+    ("1:0:1", "gives an output 0 units"),
+    ("1:1.5", "'1.5' of '1:1.5' is not a whole number"),
+    ("1:x", "is not a whole number"),
+    ("3", "names a single output"),
+    ("", "names a single output"),
+    (None, "is not unit counts joined by colons"),
+])
+def test_refused_mirror_ratio(ratio, message):
+    with pytest.raises(patterns.PatternError, match=message):
+        patterns.mirror_counts(ratio)

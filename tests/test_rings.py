@@ -206,6 +206,19 @@ def test_nwell_ring_is_found(tmp_path, capsys):
     assert_found(capsys, drawing.write(tmp_path), "400.00", CASES / "nwell.promises.toml")
 
 
+@pytest.mark.parametrize("ring, reason", [
+    (dict(labels=(("VSS", LI1_PIN),)), "is on VSS, not on VDD"),
+    (dict(labels=(("VDD", LI1_PIN),), gap=True), "no nwell ring encloses the 2 instances"),
+    (dict(labels=()), "is floating"),
+])
+def test_nwell_ring_on_the_wrong_net_with_a_gap_or_floating_is_missing(tmp_path, capsys, ring, reason):
+    drawing = Drawing("pmos_pair")
+    drawing.place(4, 8)
+    drawing.place(12, 8)
+    drawing.ring((0, 0, 20, 20), kind="nwell", **ring)
+    assert_missing(capsys, drawing.write(tmp_path), reason, CASES / "nwell.promises.toml")
+
+
 def test_default_promise_file_beside_the_gds(tmp_path, capsys):
     gds = pair_in_ring().write(tmp_path)
     gds.with_suffix(".promises.toml").write_text(GOOD.read_text())

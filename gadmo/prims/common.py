@@ -43,12 +43,12 @@ def check_cell(cell, out, runs, example):
             raise PrimitiveError(f"the {name} folder {folder} is a file; give a folder, new or existing")
 
 
-def substrate_ring(script, x0, y0, x1, y1):
-    """Draw a substrate guard ring of tap, li and metal 1 whose outer edge is the box given."""
-    script.comment("Substrate guard ring")
-    for layer, inset, width in (("psubdiff", 0, RING_WIDTH), ("locali", 0, RING_WIDTH),
+def substrate_ring(script, x0, y0, x1, y1, tap="psubdiff", contact="psubdiffcont"):
+    """Draw a guard ring of tap, li and metal 1 whose outer edge is the box given, a substrate ring by default."""
+    script.comment("Substrate guard ring" if tap == "psubdiff" else f"Guard ring of {tap}")
+    for layer, inset, width in ((tap, 0, RING_WIDTH), ("locali", 0, RING_WIDTH),
                                 ("metal1", 0, RING_WIDTH),
-                                ("psubdiffcont", CONTACT_INSET, CONTACT_WIDTH),
+                                (contact, CONTACT_INSET, CONTACT_WIDTH),
                                 ("viali", CONTACT_INSET, CONTACT_WIDTH)):
         low_x, low_y, high_x, high_y = x0 + inset, y0 + inset, x1 - inset, y1 - inset
         script.rect(layer, low_x, low_y, high_x, low_y + width)
