@@ -288,13 +288,17 @@ def _res_array(args) -> int:
     print(f"gadmo: drawing {args.cell} ({args.device}, {counts}, {len(plan.placement)} rows, {args.dummies} dummies "
           f"at each row end, units of {plan.unit.length_um:g} um from {plan.length_from})", flush=True)
 
-    built = prims.res_array(**request)
+    _drawn(prims.res_array(**request), "ring, lanes and ports")
+    return 0
+
+
+def _drawn(built, around: str):
+    """Print what a primitive wrote, each centroid offset and the outline."""
     for path in (built.promises, built.tcl, built.mag):
         print(f"gadmo: wrote {path}")
     for name, (x, y) in built.offsets.items():
         print(f"gadmo: {name} centroid offset x {x + 0.0:.4f} um, y {y + 0.0:.4f} um")
-    print(f"gadmo: outline {built.size_um[0]:.2f} x {built.size_um[1]:.2f} um with ring, lanes and ports")
-    return 0
+    print(f"gadmo: outline {built.size_um[0]:.2f} x {built.size_um[1]:.2f} um with {around}")
 
 
 def _mirror(args) -> int:
@@ -309,12 +313,7 @@ def _mirror(args) -> int:
     print(f"gadmo: drawing {args.cell} ({args.device}, ratio {args.ratio}, units of {plan.segments} segments of "
           f"W/L {unit.width_um:g}/{unit.length_um:g}{cascode}, sizes from {plan.sizes_from})", flush=True)
 
-    built = prims.mirror(**request)
-    for path in (built.promises, built.tcl, built.mag):
-        print(f"gadmo: wrote {path}")
-    for name, (x, y) in built.offsets.items():
-        print(f"gadmo: {name} centroid offset x {x + 0.0:.4f} um, y {y + 0.0:.4f} um")
-    print(f"gadmo: outline {built.size_um[0]:.2f} x {built.size_um[1]:.2f} um with ring and ports")
+    _drawn(prims.mirror(**request), "ring and ports")
     return 0
 
 

@@ -6,11 +6,11 @@ import re
 import tomllib
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from gadmo import cli, magic, prims
 from gadmo.checks import rings
+from tests.conftest import top_labels
 
 ROOT = Path(__file__).parent.parent
 DEVICE = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -52,16 +52,7 @@ def test_script_places_one_segment_and_one_cascode_through_the_generator(built):
 
 def test_ports_are_labelled_on_metal_in_the_top_cell(built):
     _, gds = built
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell("mirror")
-    labels = set()
-    for layer in (69, 70):
-        for purpose in (5, 16):
-            index = layout.find_layer(layer, purpose)
-            if index is not None:
-                labels |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
-    assert labels == {"OUT1", "OUT2", "OUT3", "VBP", "VBC", "VDD"}
+    assert top_labels(gds, "mirror") == {"OUT1", "OUT2", "OUT3", "VBP", "VBC", "VDD"}
 
 
 def test_example_offsets_match_the_hand_calculation(built):

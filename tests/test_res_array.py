@@ -11,6 +11,7 @@ import pytest
 
 from gadmo import cli, kit, magic, prims
 from gadmo.checks import rings
+from tests.conftest import top_labels
 
 ROOT = Path(__file__).parent.parent
 DEVICE = "sky130_fd_pr__res_xhigh_po_0p35"
@@ -62,16 +63,7 @@ def test_generated_unit_cell_is_saved_beside_the_array(built):
 
 def test_ports_are_labelled_on_metal_in_the_top_cell(built):
     _, gds = built
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell("res_array")
-    labels = set()
-    for layer in (69, 70):
-        for purpose in (5, 16):
-            index = layout.find_layer(layer, purpose)
-            if index is not None:
-                labels |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
-    assert labels == {"R1_P", "R1_N", "R2_P", "R2_N", "R3_P", "R3_N", "VSS"}
+    assert top_labels(gds, "res_array") == {"R1_P", "R1_N", "R2_P", "R2_N", "R3_P", "R3_N", "VSS"}
 
 
 def test_example_offsets_are_zero(built):
