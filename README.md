@@ -4,7 +4,7 @@ gadmo draws SKY130 analog layouts from a small set of primitives and builds from
 
 | block | what it is | state |
 |---|---|---|
-| bgr500 | self-biased bandgap, VREF = 500 mV, under 3 uA | PNP array and resistor arrays signed off as cells. Sizing, schematic, DC, start-up, mismatch and loop benches on the schematic. Mirror and block layout to come |
+| bgr500 | self-biased bandgap, VREF = 500 mV, under 3 uA | PNP array, resistor arrays and cascode mirror signed off as cells. Sizing, schematic, DC, start-up, mismatch and loop benches on the schematic. Block layout to come |
 | amux4 | 4:1 thick-oxide analog test mux | not built yet |
 | apad | analog pad with dual diodes and clamp | not built yet |
 
@@ -49,7 +49,7 @@ make          # makes .venv, builds every layout and netlist from source, runs s
 make check    # unit tests, then signoff run on every configuration, whole, then prints signoff/pending
 ```
 
-`make check` depends on the build alone, so CI signs bgr500 off once. The build sizes bgr500 from the committed tables, netlists its schematics and draws the PNP array and the two resistor arrays. `.ci/run` checks the tools and the kit, makes its own `.venv` with the pinned packages of `pyproject.toml`, and calls `make check`.
+`make check` depends on the build alone, so CI signs bgr500 off once. The build sizes bgr500 from the committed tables, netlists its schematics and draws the PNP array, the two resistor arrays and the mirror. `.ci/run` checks the tools and the kit, makes its own `.venv` with the pinned packages of `pyproject.toml`, and calls `make check`.
 
 ## The PNP array
 
@@ -143,6 +143,81 @@ The example's enclosed area equals the hand value in `tests/test_res_array.py`, 
 The first cut costs CI little. Drawing it took 0.8 s, and `signoff run signoff/bgr500.toml --only drc,lvs` of all three drawn cells took 5.9 s on this machine. Each unit after the first is a copy of the generator's cell, since calling the generator 452 times took 12.7 s.
 
 The first cut is 31,170 um2, twice the plan's estimate of about 15,000 um2 for the resistor body with spacing and dummies. Its two full-length dummy rows hold half of its rows, and the plan's stretch limit for the whole block is 40,000 um2. bgr500's sizing now asks for R2A 92, R2B 89 and 32 units of RZ, not the first cut's counts. The block's own array comes with the block layout.
+
+## The cascode mirror
+
+`mirror` is a thick-oxide MOS current mirror, the primitive from which bgr500's mirror into A, B and VREF is drawn. Each unit is a stack of series segments, each segment a device of the kit's generator, because the models are binned only up to L = 20 um. The segments of a unit stand in one column and are joined in series by metal 1 straps on alternate sides, from the source rail up. The output units stand in one row, placed by `patterns.interdigit` as mirrored pairs about the row's centre, so an output sits exactly at the centre whenever its count allows. With `--cascode`, a cascode device stands above each unit in a row of its own, in the same order.
+
+| node | how it is drawn |
+|---|---|
+| mirror gates | metal 2 down each column to the VBP track below the row (VBN for an NMOS mirror) |
+| cascode gates | metal 3 up each column to the VBC track above the outputs |
+| drains | metal 1 up from the top segment, through the cascode when drawn, to one metal 2 track for each output |
+| sources | metal 1 down from the bottom segment to the ring |
+| dummies | one column at each end of both rows, with both contact columns and every gate on the ring's metal 1, so every terminal is on the rail |
+| well tie | an n-well under everything and a ring of n-tap strapped to VDD (a p-tap ring on VSS for NMOS), with a tap stripe between every two columns, joined to the ring on metal 1, since no diffusion may lie 15 um or more from a tap (LU.3) |
+
+```
+gadmo prim mirror --device pfet_g5v0d10v5 --ratio 1:1:1 --cascode
+```
+
+This writes `build/prims/mirror.promises.toml` first, then the Magic Tcl, the `.mag` and the generated device cells beside it. The same call in Python is `prims.mirror(device="pfet_g5v0d10v5", ratio="1:1:1", cascode=True)`.
+
+| option | takes |
+|---|---|
+| `--device` | `pfet_g5v0d10v5`, or `nfet_g5v0d10v5` for an NMOS mirror |
+| `--ratio` | the unit count of each output joined by colons, two outputs or more, such as `1:1:1` or `2:1:1` |
+| `--cascode` | a cascode device above each unit |
+| `--w`, `--l`, `--segments` | the segment's width and length in um and the segments of a unit. Defaults W 12, L 20 and 3 segments |
+| `--sizing` | a sizing JSON whose `MPA` (PMOS) or `ML1` (NMOS) gives W, L and the segments, and `MCA` the cascode. The options above still override it |
+
+A request that cannot be drawn ends in one line on stderr and exit 2: an unknown device (such as `nokit`), a ratio with a negative, zero or non-integer entry or a single output, a segment count below 1, a size that is not a positive number on the 0.005 um grid or below the generator's least, and a missing or garbled sizing.
+
+### Ports of the example
+
+| port | layer | connects |
+|---|---|---|
+| OUT1, OUT2, OUT3 | metal 2 | the cascode drains of each output |
+| VBP | metal 2 | every mirror gate |
+| VBC | metal 3 | every cascode gate |
+| VDD | metal 2 | sources, n-well ring and tap stripes, and the dummies |
+
+### Centroid offsets
+
+The offset is each output's centroid less the centroid of all its active units, printed by `gadmo prim mirror`. The hand calculations in `tests/test_patterns.py` and `tests/test_mirror.py` hold the same values. The column pitch is L + 2 um, 22 um for the example.
+
+| ratio | OUT1 | OUT2 | OUT3 | why |
+|---|---|---|---|---|
+| 1:1:1 | 0 | -22 um | +22 um | OUT1 takes the centre column, the others one column either side |
+| 2:1:1 | 0 | -11 um | +11 um | OUT1 stands at both ends, the others half a column either side of the centre |
+
+A 1:1:1 mirror in one row cannot place three single units on one centre, so a gradient along the row reaches OUT2 and OUT3 with opposite signs. Two units for each output (2:2:2) put every output on the centre.
+
+### Results
+
+The example is a cell of `signoff/bgr500.toml`, built by `make prims`. The figures come from `signoff run signoff/bgr500.toml` inside the clean-clone `bash .ci/run` of commit 11d166f on 2 cores.
+
+| result | value |
+|---|---|
+| DRC, kit KLayout deck and Magic full rules | no violation |
+| LVS with pins and device sizes | 20 devices and 6 ports match |
+| area | 7215.2 um2 |
+| wiring capacitance | 980.6 fF |
+| well-tie promise, bench `rings` | found on VDD around all 20 devices, 6486.48 um2 enclosed |
+| dummy promise, bench `rings` | 8 of 8 with every terminal on VDD |
+
+The enclosed area equals the hand value in `tests/test_mirror.py`. The planted faults `mirror_tie_strap_cut` and `mirror_dummy_removed` each fail `spec:promises` in the same run. An NMOS 2:1:1 mirror with cascodes, a PMOS 2:1:1 mirror without them and a PMOS mirror from the sizing (six segments of W/L 6/20) were each drawn once outside CI and found clean in DRC by `signoff run --only drc`. Their LVS was not run, since no schematic of them is drawn.
+
+### Current ratio
+
+`make mirror-ratio` runs the deck `probes/mirror_ratio.sp` at tt, 27 C, once on the extracted example and once on its schematic, through `signoff sim` with `probes/mirror_ratio.toml`. Every drain is held at 1.5 V, the cascode gates sit at 0 V as in bgr500, and VBP is swept to where OUT1 carries 0.36 uA.
+
+| run | VBP | OUT1 | OUT2 | OUT3 |
+|---|---|---|---|---|
+| extracted | 1.943766 V | 360.0000 nA | 360.0000 nA | 360.0000 nA |
+| schematic | 1.943766 V | 360.0000 nA | 360.0000 nA | 360.0000 nA |
+
+Both runs agree to the seven digits that ngspice prints. The comparison is tight enough to see a missing segment: the same deck on a copy of the schematic with one of OUT2's three segments removed gave 558.52 nA in OUT2. With three equal outputs a swapped output changes no current, so LVS is the check that catches it.
 
 ## bgr500 sizing and schematic
 
