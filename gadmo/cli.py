@@ -56,7 +56,8 @@ def main(argv=None) -> int:
                           "up to the units, such as R1:8,R2A:87,R2B:87,R3:36")
     res.add_argument("--dummies", type=_whole(lambda: "give the dummies at each row end, 0 or more, such as 2"), default=2,
                      help="the dummies at each row end, with a dummy row above and below when 1 or more")
-    res.add_argument("--length", type=_length, help="the unit length in um, such as 24.9 (default: from the sizing JSON)")
+    res.add_argument("--length", type=_size_um("--length", "24.9"),
+                     help="the unit length in um, such as 24.9 (default: from the sizing JSON)")
     res.add_argument("--sizing", help="the sizing JSON that gives the unit length (default: build/bgr500.sizing.json "
                                       "when it exists)")
     res.add_argument("--rows", type=_whole(lambda: "give a row count that divides the units, such as 1 or 2"),
@@ -69,8 +70,8 @@ def main(argv=None) -> int:
     mos.add_argument("--device", default="pfet_g5v0d10v5", help=f"a thick-oxide MOS: {_listed(sorted(kit.MOS_DEVICES))}")
     mos.add_argument("--ratio", default="1:1:1", help="the unit count of each output joined by colons, such as 1:1:1 or 2:1:1")
     mos.add_argument("--cascode", action="store_true", help="add a cascode device above each unit")
-    mos.add_argument("--w", type=_size_um("w"), help="the segment width in um (default 12, or the sizing's)")
-    mos.add_argument("--l", type=_size_um("l"), help="the segment length in um (default 20, or the sizing's)")
+    mos.add_argument("--w", type=_size_um("--w", "12"), help="the segment width in um (default 12, or the sizing's)")
+    mos.add_argument("--l", type=_size_um("--l", "20"), help="the segment length in um (default 20, or the sizing's)")
     mos.add_argument("--segments", type=_whole(lambda: "give the series segments of a unit, 1 or more, such as 3"),
                      help="the series segments of a unit, 1 or more (default 3, or the sizing's)")
     mos.add_argument("--sizing", help="the sizing JSON whose MPA (PMOS) or ML1 (NMOS) gives the unit, and MCA the cascode")
@@ -213,28 +214,17 @@ def _request(text: str) -> float:
     return iq
 
 
-def _length(text: str) -> float:
-    """Read a unit length in um, refusing one that is not a positive number."""
-    try:
-        length = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a length in um; give one such as 24.9") from None
-    if not math.isfinite(length) or length <= 0:
-        raise argparse.ArgumentTypeError(f"a unit length of {text!r} is refused; give a positive length in um, "
-                                         f"such as 24.9")
-    return length
-
-
-def _size_um(name: str):
+def _size_um(option: str, example: str):
     """Return an argparse type that reads a device size in um, refusing one that is not a positive number."""
 
     def size(text: str) -> float:
         try:
             value = float(text)
         except ValueError:
-            raise argparse.ArgumentTypeError(f"{text!r} is not a size in um; give --{name} such as 12") from None
+            raise argparse.ArgumentTypeError(f"{text!r} is not a number of um; give {option} such as {example}") from None
         if not math.isfinite(value) or value <= 0:
-            raise argparse.ArgumentTypeError(f"--{name} {text!r} is refused; give a positive size in um, such as 12")
+            raise argparse.ArgumentTypeError(f"{option} {text!r} is refused; give a positive number of um, "
+                                             f"such as {example}")
         return value
 
     return size

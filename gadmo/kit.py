@@ -131,7 +131,6 @@ RESISTOR_DEVICES = {short: f"sky130_fd_pr__{short}" for short in RESISTOR_WIDTHS
 # is drawn 0.16 um shorter than the length that extraction reports
 RESISTOR_HEAD_UM = 2.16
 RESISTOR_BODY_SHORT_UM = 0.16
-RESISTOR_HEAD_METAL_INSET_UM = 0.05
 RESISTOR_SPACING_UM = 0.48
 RESISTOR_TAP_SPACING_UM = 0.48
 RESISTOR_LENGTH_MIN_UM = 0.5
@@ -163,11 +162,7 @@ def resistor_unit(short: str, length_um: float) -> ResistorUnit:
     if short not in RESISTOR_WIDTHS:
         known = ", ".join(sorted(RESISTOR_WIDTHS))
         raise KitError(f"unknown resistor device {short!r}; gadmo knows {known}")
-    if isinstance(length_um, bool) or not isinstance(length_um, (int, float)) or not length_um >= RESISTOR_LENGTH_MIN_UM:
-        raise KitError(f"a unit length of {length_um!r} um is refused; the kit's generator draws "
-                       f"{RESISTOR_LENGTH_MIN_UM} um or more")
-    if on_grid(length_um) != round(length_um, 6):
-        raise KitError(f"a unit length of {length_um} um is off the {GRID_UM} um grid; give a multiple of {GRID_UM}")
+    _check_size("unit length", length_um, RESISTOR_LENGTH_MIN_UM)
     return ResistorUnit(short=short, device=RESISTOR_DEVICES[short], gencell=f"sky130::{RESISTOR_DEVICES[short]}",
                         width_um=RESISTOR_WIDTHS[short], length_um=float(length_um))
 
@@ -186,14 +181,12 @@ class MosUnit:
     short: str
     device: str
     gencell: str
-    polarity: str
     width_um: float
     length_um: float
     diffusion_shift: float
     gate_metal: tuple[float, float]
     outline_low: tuple[float, float]
     rail: str
-    gate_port: str
     well: str
 
     @property
@@ -212,14 +205,13 @@ class MosUnit:
         return (on_grid(-self.length_um / 2 - self.outline_low[0]), on_grid(-self.width_um / 2 - self.outline_low[1]))
 
 
-MOS_CONTACT_METAL = (0.03, 0.26)
 MOS_LENGTH_MIN_UM = 0.5
 MOS_WIDTH_MIN_UM = 0.42
 MOS_DEVICES = {
-    "pfet_g5v0d10v5": dict(polarity="p", diffusion_shift=-0.18, gate_metal=(0.025, 0.255), outline_low=(0.47, 0.49),
-                           rail="VDD", gate_port="VBP", well="nwell"),
-    "nfet_g5v0d10v5": dict(polarity="n", diffusion_shift=-0.155, gate_metal=(0.005, 0.235),
-                           outline_low=(0.29, 0.285), rail="VSS", gate_port="VBN", well="substrate"),
+    "pfet_g5v0d10v5": dict(diffusion_shift=-0.18, gate_metal=(0.025, 0.255), outline_low=(0.47, 0.49), rail="VDD",
+                           well="nwell"),
+    "nfet_g5v0d10v5": dict(diffusion_shift=-0.155, gate_metal=(0.005, 0.235), outline_low=(0.29, 0.285), rail="VSS",
+                           well="substrate"),
 }
 
 
@@ -227,11 +219,8 @@ def mos_unit(short: str, width_um: float, length_um: float) -> MosUnit:
     """Return a thick-oxide MOS segment for a short device name, a width and a length in um."""
     if short not in MOS_DEVICES:
         raise KitError(f"unknown MOS device {short!r}; gadmo's mirror takes {' or '.join(sorted(MOS_DEVICES))}")
-    for name, value, least in (("width", width_um, MOS_WIDTH_MIN_UM), ("length", length_um, MOS_LENGTH_MIN_UM)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= least:
-            raise KitError(f"a {name} of {value!r} um is refused; the kit's generator draws {least} um or more")
-        if on_grid(value) != round(value, 6):
-            raise KitError(f"a {name} of {value} um is off the {GRID_UM} um grid; give a multiple of {GRID_UM}")
+    _check_size("width", width_um, MOS_WIDTH_MIN_UM)
+    _check_size("length", length_um, MOS_LENGTH_MIN_UM)
     device = f"sky130_fd_pr__{short}"
     return MosUnit(short=short, device=device, gencell=f"sky130::{device}", width_um=float(width_um),
                    length_um=float(length_um), **MOS_DEVICES[short])
@@ -240,3 +229,11 @@ def mos_unit(short: str, width_um: float, length_um: float) -> MosUnit:
 def generated_devices():
     """Return the device names whose cells the kit's generator names with a hash."""
     return list(RESISTOR_DEVICES.values()) + [f"sky130_fd_pr__{short}" for short in MOS_DEVICES]
+
+
+def _check_size(name: str, value, least: float):
+    """Refuse a device size that the kit's generator cannot draw: not a number, too small or off the grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= least:
+        raise KitError(f"a {name} of {value!r} um is refused; the kit's generator draws {least} um or more")
+    if on_grid(value) != round(value, 6):
+        raise KitError(f"a {name} of {value} um is off the {GRID_UM} um grid; give a multiple of {GRID_UM}")

@@ -183,20 +183,20 @@ def interdigit(counts, rows=1, pitch=(1.0, 1.0)):
 
 def mirror_counts(ratio):
     """Read a mirror ratio such as 1:1:1 into an ordered {OUTn: units} map, one entry per output."""
-    text = ratio if isinstance(ratio, str) else ":".join(str(entry) for entry in ratio) \
-        if isinstance(ratio, (list, tuple)) else None
-    if text is None:
+    text = ":".join(map(str, ratio)) if isinstance(ratio, (list, tuple)) else ratio
+    if not isinstance(text, str):
         raise PatternError(f"the ratio {ratio!r} is not unit counts joined by colons, such as 1:1:1")
     entries = text.split(":")
     if len(entries) < 2:
         raise PatternError(f"the ratio {text!r} names a single output; a mirror needs two or more, such as 1:1")
-    for entry in entries:
+    counts = {}
+    for index, entry in enumerate(entries, start=1):
         try:
-            count = int(entry)
+            counts[f"OUT{index}"] = int(entry)
         except ValueError:
             raise PatternError(f"the ratio entry {entry!r} of {text!r} is not a whole number of units; "
                                f"give counts such as 1:1:1 or 2:1:1") from None
-        if count < 1:
-            raise PatternError(f"the ratio entry {entry!r} of {text!r} gives an output {count} units; "
+        if counts[f"OUT{index}"] < 1:
+            raise PatternError(f"the ratio entry {entry!r} of {text!r} gives an output {int(entry)} units; "
                                f"give 1 or more to each output")
-    return {f"OUT{index}": int(entry) for index, entry in enumerate(entries, start=1)}
+    return counts

@@ -1,7 +1,7 @@
 """Promise files of drawn cells."""
 
 from collections.abc import Sequence
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 KINDS = ("substrate", "nwell")
@@ -38,28 +38,14 @@ def write(path: Path, cell: str, rings: Sequence[Ring], dummies: Sequence[Dummy]
     # must still leave its promises behind
     lines = [f"# Promises of {cell}, written by gadmo before drawing", f'cell = "{cell}"']
 
-    # Write the rings
-    for ring in rings:
-        if ring.kind not in KINDS or ring.origin not in ORIGINS or ring.count < 1:
-            raise ValueError(f"ring {ring.name} of {cell} is not a promise gadmo can keep: {ring}")
-        lines += ["", "[[ring]]",
-                  f'name = "{ring.name}"',
-                  f'kind = "{ring.kind}"',
-                  f'net = "{ring.net}"',
-                  f'guards = "{ring.guards}"',
-                  f"count = {ring.count}",
-                  f'origin = "{ring.origin}"']
-
-    # Write the dummies
-    for dummy in dummies:
-        if dummy.origin not in ORIGINS or dummy.count < 1:
-            raise ValueError(f"dummy {dummy.name} of {cell} is not a promise gadmo can keep: {dummy}")
-        lines += ["", "[[dummy]]",
-                  f'name = "{dummy.name}"',
-                  f'device = "{dummy.device}"',
-                  f'net = "{dummy.net}"',
-                  f"count = {dummy.count}",
-                  f'origin = "{dummy.origin}"']
+    # Write the rings, then the dummies, one table each in the order of their fields
+    for table, promises in (("ring", rings), ("dummy", dummies)):
+        for promise in promises:
+            if getattr(promise, "kind", KINDS[0]) not in KINDS or promise.origin not in ORIGINS or promise.count < 1:
+                raise ValueError(f"{table} {promise.name} of {cell} is not a promise gadmo can keep: {promise}")
+            lines += ["", f"[[{table}]]"]
+            lines += [f"{key} = {value}" if isinstance(value, int) else f'{key} = "{value}"'
+                      for key, value in asdict(promise).items()]
 
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")

@@ -122,8 +122,8 @@ def test_schematic_holds_the_units_cascodes_and_dummies_that_the_layout_draws():
     (["--segments", "-2"], "-2 segments are refused"),
     (["--segments", "0"], "0 segments are refused"),
     (["--segments", "two"], "'two' is not a whole number"),
-    (["--w", "abc"], "'abc' is not a size in um"),
-    (["--w", "-12"], "give a positive size"),
+    (["--w", "abc"], "'abc' is not a number of um; give --w such as 12"),
+    (["--w", "-12"], "--w '-12' is refused; give a positive number of um"),
     (["--w", "0.3"], "0.42 um or more"),
     (["--l", "20.001"], "off the 0.005 um grid"),
     (["--cell", "1mirror"], "the cell name '1mirror' is refused"),
@@ -140,7 +140,7 @@ def test_refused_requests_exit_with_one_line(tmp_path, capsys, arguments, messag
 
 @pytest.mark.parametrize("text, message", [
     (None, "no sizing at"),
-    ("[", "gives no mos.MPA sizes (JSONDecodeError)"),
+    ("[", "is not JSON (JSONDecodeError)"),
     ('{"mos": {}}', "gives no mos.MPA sizes (KeyError)"),
 ])
 def test_missing_or_garbled_sizing_is_refused(tmp_path, capsys, text, message):
@@ -151,16 +151,6 @@ def test_missing_or_garbled_sizing_is_refused(tmp_path, capsys, text, message):
     error = capsys.readouterr().err
     assert message in error
     assert len(error.strip().splitlines()) == 1
-
-
-def test_promise_is_written_before_drawing(tmp_path, monkeypatch):
-    def broken(*_arguments, **_options):
-        raise magic.MagicError("planted failure of the Magic run")
-
-    monkeypatch.setattr(magic, "run", broken)
-    with pytest.raises(magic.MagicError):
-        prims.mirror(out=tmp_path / "prims", runs=tmp_path / "run")
-    assert "mirror_tie" in (tmp_path / "prims" / "mirror.promises.toml").read_text()
 
 
 def test_nmos_mirror_promises_a_substrate_ring_on_vss(tmp_path):

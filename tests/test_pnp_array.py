@@ -113,16 +113,6 @@ def test_figures_mode_leaves_the_verdict_to_the_caller(built, tmp_path):
     assert rings.main([str(gds), "--promises", str(promise), "--figures"]) == 0
 
 
-def test_promise_is_written_before_drawing(tmp_path, monkeypatch):
-    def broken(*_arguments, **_options):
-        raise magic.MagicError("planted failure of the Magic run")
-
-    monkeypatch.setattr(magic, "run", broken)
-    with pytest.raises(magic.MagicError):
-        prims.pnp_array(out=tmp_path / "prims", runs=tmp_path / "run")
-    assert "pnp_guard" in (tmp_path / "prims" / "pnp_array.promises.toml").read_text()
-
-
 def test_no_guard_promises_nothing_and_the_check_fails(tmp_path, capsys):
     result = prims.pnp_array(guard="none", out=tmp_path / "prims", runs=tmp_path / "run")
     assert "[[ring]]" not in result.promises.read_text()

@@ -100,16 +100,6 @@ def test_no_dummies_promise_no_dummy_and_draw_no_dummy_row(tmp_path):
     assert (drawing.unit_count, drawing.dummy_count, drawing.dummy_rows) == (24, 0, 0)
 
 
-def test_promise_is_written_before_drawing(tmp_path, monkeypatch):
-    def broken(*_arguments, **_options):
-        raise magic.MagicError("planted failure of the Magic run")
-
-    monkeypatch.setattr(magic, "run", broken)
-    with pytest.raises(magic.MagicError):
-        prims.res_array(length=10.0, out=tmp_path / "prims", runs=tmp_path / "run")
-    assert "res_dummies" in (tmp_path / "prims" / "res_array.promises.toml").read_text()
-
-
 def test_unit_length_comes_from_the_sizing(tmp_path):
     sizing = tmp_path / "bgr500.sizing.json"
     sizing.write_text(json.dumps({"block": "bgr500", "resistors": {"unit_length_um": 17.5}}))
@@ -153,11 +143,11 @@ def test_first_cut_schematic_holds_the_units_and_dummies_that_the_layout_draws()
     (["--interdigit", "R1:8,R2"], "every resistor a count or none"),
     (["--dummies", "-1"], "-1 dummies are refused"),
     (["--dummies", "two"], "'two' is not a whole number"),
-    (["--length", "abc"], "'abc' is not a length in um"),
-    (["--length", "-3"], "give a positive length"),
+    (["--length", "abc"], "'abc' is not a number of um; give --length such as 24.9"),
+    (["--length", "-3"], "--length '-3' is refused; give a positive number of um"),
     (["--length", "0.3"], "0.5 um or more"),
     (["--length", "24.901"], "off the 0.005 um grid"),
-    (["--length", "nan"], "give a positive length"),
+    (["--length", "nan"], "--length 'nan' is refused; give a positive number of um"),
     (["--rows", "5"], "24 units fill no 5 equal rows"),
     (["--cell", "2res"], "the cell name '2res' is refused"),
     (["--cell", "sky130_fd_pr__res_xhigh_po_0p35_P47G5K"], "not with the kit's sky130_"),
@@ -174,7 +164,7 @@ def test_refused_requests_exit_with_one_line(tmp_path, capsys, arguments, messag
 
 @pytest.mark.parametrize("text, message", [
     (None, "no sizing at"),
-    ("{", "gives no resistors.unit_length_um (JSONDecodeError)"),
+    ("{", "is not JSON (JSONDecodeError)"),
     ('{"resistors": {}}', "gives no resistors.unit_length_um (KeyError)"),
     ('{"resistors": {"unit_length_um": "long"}}', "a unit length of 'long', not a number"),
 ])

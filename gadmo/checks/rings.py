@@ -137,8 +137,9 @@ def read_promises(path: Path) -> Promises:
     cell = _text(data["cell"], "cell", where)
 
     # Check each ring and each dummy
-    rings = [_read_ring(table, f"{where}, ring {index}") for index, table in enumerate(data.get("ring", []), start=1)]
-    dummies = [_read_dummy(table, f"{where}, dummy {index}")
+    rings = [_read_promise(table, f"{where}, ring {index}", RING_KEYS, Ring)
+             for index, table in enumerate(data.get("ring", []), start=1)]
+    dummies = [_read_promise(table, f"{where}, dummy {index}", DUMMY_KEYS, Dummy)
                for index, table in enumerate(data.get("dummy", []), start=1)]
     if not rings and not dummies:
         raise PromiseError(f"{where} promises no ring and no dummy")
@@ -152,51 +153,23 @@ def read_promises(path: Path) -> Promises:
     return Promises(cell=cell, rings=tuple(rings), dummies=tuple(dummies))
 
 
-def _read_ring(table: object, where: str) -> Ring:
-    """Validate one [[ring]] table."""
+def _read_promise(table: object, where: str, keys: dict[str, type], promise: type) -> Ring | Dummy:
+    """Validate one [[ring]] or [[dummy]] table."""
 
     if not isinstance(table, dict):
         raise PromiseError(f"{where} is not a table")
-    _check_keys(table, RING_KEYS, where)
+    _check_keys(table, keys, where)
 
-    ring = Ring(
-        name=_text(table["name"], "name", where),
-        kind=table["kind"],
-        net=_text(table["net"], "net", where),
-        guards=_text(table["guards"], "guards", where),
-        count=table["count"],
-        origin=table["origin"],
-    )
-
-    if ring.kind not in KINDS:
-        raise PromiseError(f"{where} has unknown kind {ring.kind!r}, expected one of {', '.join(KINDS)}")
-    if ring.origin not in ORIGINS:
-        raise PromiseError(f"{where} has unknown origin {ring.origin!r}, expected one of {', '.join(ORIGINS)}")
-    if ring.count < 1:
-        raise PromiseError(f"{where} has count {ring.count}, which is below 1")
-    return ring
-
-
-def _read_dummy(table: object, where: str) -> Dummy:
-    """Validate one [[dummy]] table."""
-
-    if not isinstance(table, dict):
-        raise PromiseError(f"{where} is not a table")
-    _check_keys(table, DUMMY_KEYS, where)
-
-    dummy = Dummy(
-        name=_text(table["name"], "name", where),
-        device=_text(table["device"], "device", where),
-        net=_text(table["net"], "net", where),
-        count=table["count"],
-        origin=table["origin"],
-    )
-
-    if dummy.origin not in ORIGINS:
-        raise PromiseError(f"{where} has unknown origin {dummy.origin!r}, expected one of {', '.join(ORIGINS)}")
-    if dummy.count < 1:
-        raise PromiseError(f"{where} has count {dummy.count}, which is below 1")
-    return dummy
+    # Demand names fit for a report line, and known kinds, origins and counts
+    values = {key: _text(table[key], key, where) if kind is str and key not in ("kind", "origin") else table[key]
+              for key, kind in keys.items()}
+    if "kind" in values and values["kind"] not in KINDS:
+        raise PromiseError(f"{where} has unknown kind {values['kind']!r}, expected one of {', '.join(KINDS)}")
+    if values["origin"] not in ORIGINS:
+        raise PromiseError(f"{where} has unknown origin {values['origin']!r}, expected one of {', '.join(ORIGINS)}")
+    if values["count"] < 1:
+        raise PromiseError(f"{where} has count {values['count']}, which is below 1")
+    return promise(**values)
 
 
 def _check_keys(table: dict, expected: dict[str, type], where: str, optional: tuple[str, ...] = ()) -> None:

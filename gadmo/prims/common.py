@@ -1,5 +1,6 @@
 """Shared parts of the primitives."""
 
+import json
 import re
 import shutil
 from dataclasses import dataclass
@@ -11,6 +12,16 @@ from gadmo import magic
 # that its generator places, since a cell of that name could stand in for the units.
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 KIT_CELL_PREFIX = "sky130_"
+
+# Via stacks, each cut with square pads on the metals it joins
+VIA1_SIZE = 0.26
+VIA1_PAD = 0.32
+VIA2_SIZE = 0.32
+VIA2_PAD = 0.40
+
+# Rail pad below a ring
+RAIL_DROP = 1.3
+RAIL_PAD = 1.6
 
 # Substrate guard ring
 RING_WIDTH = 0.6
@@ -71,3 +82,43 @@ def save(script, cell, out, runs):
     if not mag.is_file():
         raise magic.MagicError(f"magic saved no {mag}")
     return tcl, mag
+
+
+def via1(script, x, y):
+    """Draw a metal 1 to metal 2 via with its pads."""
+    script.rect("metal1", x - VIA1_PAD / 2, y - VIA1_PAD / 2, x + VIA1_PAD / 2, y + VIA1_PAD / 2)
+    script.rect("metal2", x - VIA1_PAD / 2, y - VIA1_PAD / 2, x + VIA1_PAD / 2, y + VIA1_PAD / 2)
+    script.rect("via1", x - VIA1_SIZE / 2, y - VIA1_SIZE / 2, x + VIA1_SIZE / 2, y + VIA1_SIZE / 2)
+
+
+def via2(script, x, y):
+    """Draw a metal 2 to metal 3 via with its pads."""
+    script.rect("metal2", x - VIA2_PAD / 2, y - VIA2_PAD / 2, x + VIA2_PAD / 2, y + VIA2_PAD / 2)
+    script.rect("metal3", x - VIA2_PAD / 2, y - VIA2_PAD / 2, x + VIA2_PAD / 2, y + VIA2_PAD / 2)
+    script.rect("via2", x - VIA2_SIZE / 2, y - VIA2_SIZE / 2, x + VIA2_SIZE / 2, y + VIA2_SIZE / 2)
+
+
+def rail_strap(script, rail, ring_x, ring_y):
+    """Strap a ring whose lower left outer corner is given down to the rail's pad below it."""
+    script.comment(f"Ring strap to {rail}")
+    x, top = ring_x + RAIL_PAD / 2, ring_y - RAIL_DROP
+    script.rect("metal1", x - 0.3, top - RAIL_PAD + 0.4, x + 0.3, ring_y + RING_WIDTH)
+    script.rect("via1", x - 0.2, top - RAIL_PAD + 0.5, x + 0.2, top - 0.2)
+
+
+def rail_port(script, rail, index, ring_x, ring_y):
+    """Label the rail's pad below a ring as a port on metal 2."""
+    x, top = ring_x + RAIL_PAD / 2, ring_y - RAIL_DROP
+    script.port(rail, "metal2", index, (x - RAIL_PAD / 2, top - RAIL_PAD, x + RAIL_PAD / 2, top))
+
+
+def read_sizing(path):
+    """Read a sizing JSON, refusing a missing or garbled one."""
+    path = Path(path)
+    accepted = "give the sizing JSON that gadmo size bgr500 wrote, such as build/bgr500.sizing.json"
+    if not path.is_file():
+        raise PrimitiveError(f"no sizing at {path}; {accepted}")
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise PrimitiveError(f"the sizing {path} is not JSON ({type(error).__name__}); {accepted}") from None

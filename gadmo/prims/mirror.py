@@ -1,11 +1,12 @@
 """Cascode MOS current mirror."""
 
-import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from gadmo import kit, magic, patterns, promises
-from gadmo.prims.common import RING_WIDTH, Built, PrimitiveError, check_cell, save, substrate_ring
+from gadmo.prims import common
+from gadmo.prims.common import (RING_WIDTH, VIA1_PAD, VIA2_PAD, Built, PrimitiveError, check_cell, rail_port,
+                                 rail_strap, read_sizing, save, substrate_ring, via1, via2)
 
 # Metal 1 straps beside each segment's diffusion contacts, from half the gate length outward
 STRAP_INNER = 0.15
@@ -17,10 +18,6 @@ SEGMENT_GAP = 1.2
 EDGE = 1.0
 TRACK_PITCH = 0.56
 TRACK_WIDTH = 0.32
-VIA1_SIZE = 0.26
-VIA1_PAD = 0.32
-VIA2_SIZE = 0.32
-VIA2_PAD = 0.40
 LANE_WIDTH = 0.40
 
 # Tap stripes between the columns
@@ -29,20 +26,20 @@ STRIPE_CONTACT = 0.17
 STRIPE_CONTACT_END = 0.2
 STRIPE_GAP = 0.5
 
-# Well over the ring, and the port pads
+# Well over the ring, and the port pads at the track ends
 WELL_OVER_RING = 0.4
 PORT_REACH = 1.0
 PORT_LENGTH = 1.0
-RAIL_DROP = 1.3
-RAIL_PAD = 1.6
 
 # Guard ring layers of each kind
 RING_LAYERS = {"nwell": ("mvnsubdiff", "mvnsubdiffcont"), "substrate": ("mvpsubdiff", "mvpsubdiffcont")}
 
 DEVICES = " or ".join(sorted(kit.MOS_DEVICES))
 
-# Sizing entries that give the mirror units and their cascodes, by device
+# Sizing entries that give the mirror units and their cascodes, and the gate port, by device
 SIZED = {"pfet_g5v0d10v5": ("MPA", "MCA"), "nfet_g5v0d10v5": ("ML1", None)}
+GATE_PORTS = {"pfet_g5v0d10v5": "VBP", "nfet_g5v0d10v5": "VBN"}
+DEFAULTS = {"w": 12.0, "l": 20.0, "segments": 3}
 
 
 @dataclass(frozen=True)
@@ -105,9 +102,10 @@ def check(device="pfet_g5v0d10v5", ratio="1:1:1", cascode=True, w=None, l=None, 
     if device not in kit.MOS_DEVICES:
         raise kit.KitError(f"unknown MOS device {device!r}; the mirror takes {DEVICES}")
     sizes, sizes_from = _sizes(device, sizing)
-    width = sizes["w"] if w is None else w
-    length = sizes["l"] if l is None else l
-    count = sizes["segments"] if segments is None else segments
+    asked = {key: value for key, value in (("w", w), ("l", l), ("segments", segments)) if value is not None}
+    if asked:
+        sizes_from += f", with {' and '.join(asked)} from the request"
+    width, length, count = ({**sizes, **asked}[key] for key in ("w", "l", "segments"))
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise PrimitiveError(f"{count!r} segments are refused; give a whole number of 1 or more, such as 3")
     unit = kit.mos_unit(device, width, length)
@@ -117,34 +115,27 @@ def check(device="pfet_g5v0d10v5", ratio="1:1:1", cascode=True, w=None, l=None, 
 
     # Place the outputs in one row
     counts = patterns.mirror_counts(ratio)
-    pitch = max(unit.length_um, cascode_unit.length_um if cascode_unit else 0.0) + COLUMN_GAP
-    placement = patterns.interdigit(counts, rows=1, pitch=(pitch, 1.0))
+    placement = patterns.interdigit(counts)
 
     check_cell(cell, out, runs, "mirror")
     return Plan(unit=unit, segments=count, cascode=cascode_unit, counts=counts, placement=placement,
-                sizes_from=sizes_from if (w, l, segments) != (None, None, None) or sizing else "the defaults")
+                sizes_from=sizes_from)
 
 
 def _sizes(device, sizing):
     """Return the unit sizes of a device from a sizing JSON, or the defaults, and where they came from."""
-    defaults = {"w": 12.0, "l": 20.0, "segments": 3}
     if sizing is None:
-        return defaults, "the request"
-    path = Path(sizing)
-    accepted = "give the sizing JSON that gadmo size bgr500 wrote, such as build/bgr500.sizing.json"
-    if not path.is_file():
-        raise PrimitiveError(f"no sizing at {path}; {accepted}")
+        return dict(DEFAULTS), "the defaults"
     mirror_key, cascode_key = SIZED[device]
     try:
-        design = json.loads(path.read_text())
-        entry = design["mos"][mirror_key]
-        sizes = {"w": entry["w_um"], "l": entry["l_um"], "segments": entry["segments"]}
+        mos = read_sizing(sizing)["mos"]
+        sizes = {"w": mos[mirror_key]["w_um"], "l": mos[mirror_key]["l_um"], "segments": mos[mirror_key]["segments"]}
         if cascode_key:
-            sizes.update(cascode_w=design["mos"][cascode_key]["w_um"], cascode_l=design["mos"][cascode_key]["l_um"])
-    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
-        raise PrimitiveError(f"the sizing {path} gives no mos.{mirror_key} sizes ({type(error).__name__}); "
-                             f"{accepted}") from None
-    return sizes, f"{path}, {mirror_key}" + (f" and {cascode_key}" if cascode_key else "")
+            sizes.update(cascode_w=mos[cascode_key]["w_um"], cascode_l=mos[cascode_key]["l_um"])
+    except (KeyError, TypeError) as error:
+        raise PrimitiveError(f"the sizing {sizing} gives no mos.{mirror_key} sizes ({type(error).__name__}); give the "
+                             f"sizing JSON that gadmo size bgr500 wrote") from None
+    return sizes, f"{sizing}, {mirror_key}" + (f" and {cascode_key}" if cascode_key else "")
 
 
 class _Drawing:
@@ -197,7 +188,7 @@ class _Drawing:
 
     def size(self):
         """Outline of the cell with its ring and ports, (width, height) in um."""
-        bottom = self.ring_low - RAIL_DROP - RAIL_PAD
+        bottom = self.ring_low - common.RAIL_DROP - common.RAIL_PAD
         return (round(self.port_x + PORT_LENGTH - self.ring_low, 3), round(self.ring_high_y - bottom, 3))
 
     # Drawing
@@ -262,7 +253,7 @@ class _Drawing:
             # Take every gate down on metal 2 to the gate track
             gates = [y + sum(unit.gate_metal_y) / 2 for y in self.segment_y]
             for y in gates:
-                self._via1(self.x(column), y)
+                via1(s, self.x(column), y)
             s.rect("metal2", self.x(column) - 0.16, self.gate_track, self.x(column) + 0.16, gates[-1])
 
         s.comment("Gate track")
@@ -287,7 +278,7 @@ class _Drawing:
             else:
                 x = self.side(column, unit, right)
                 s.rect("metal1", x - 0.15, top, x + 0.15, track)
-            self._via1(x, track)
+            via1(s, x, track)
             first[name] = min(first.get(name, x), x)
         for name, y in self.output_track.items():
             self._track("metal2", first[name] - VIA1_PAD / 2, y, self.port_x + PORT_LENGTH)
@@ -299,19 +290,11 @@ class _Drawing:
         gate = self.cascode_y + sum(self.cascode.gate_metal_y) / 2
         for column in range(1, self.columns - 1):
             x = self.x(column)
-            self._via1(x, gate)
-            s.rect("metal2", x - VIA2_PAD / 2, gate - VIA2_PAD / 2, x + VIA2_PAD / 2, gate + VIA2_PAD / 2)
-            s.rect("via2", x - VIA2_SIZE / 2, gate - VIA2_SIZE / 2, x + VIA2_SIZE / 2, gate + VIA2_SIZE / 2)
+            via1(s, x, gate)
+            via2(s, x, gate)
             s.rect("metal3", x - LANE_WIDTH / 2, gate - VIA2_PAD / 2, x + LANE_WIDTH / 2, self.cascode_track)
         self._track("metal3", self.x(1) - LANE_WIDTH / 2, self.cascode_track, self.port_x + PORT_LENGTH,
                     width=LANE_WIDTH)
-
-    def _via1(self, x, y):
-        """Draw a metal 1 to metal 2 via with its pads."""
-        s = self.script
-        s.rect("metal1", x - VIA1_PAD / 2, y - VIA1_PAD / 2, x + VIA1_PAD / 2, y + VIA1_PAD / 2)
-        s.rect("metal2", x - VIA1_PAD / 2, y - VIA1_PAD / 2, x + VIA1_PAD / 2, y + VIA1_PAD / 2)
-        s.rect("via1", x - VIA1_SIZE / 2, y - VIA1_SIZE / 2, x + VIA1_SIZE / 2, y + VIA1_SIZE / 2)
 
     def _track(self, layer, x0, y, x1, width=TRACK_WIDTH):
         """Draw a horizontal track."""
@@ -346,12 +329,7 @@ class _Drawing:
 
     def ring_strap(self):
         """Strap the ring to the rail port below it."""
-        s = self.script
-        s.comment(f"Ring strap to {self.unit.rail}")
-        x = self.ring_low + RAIL_PAD / 2
-        top = self.ring_low - RAIL_DROP
-        s.rect("metal1", x - 0.3, top - RAIL_PAD + 0.4, x + 0.3, self.ring_low + RING_WIDTH)
-        s.rect("via1", x - 0.2, top - RAIL_PAD + 0.5, x + 0.2, top - 0.2)
+        rail_strap(self.script, self.unit.rail, self.ring_low, self.ring_low)
 
     def ports(self):
         """Label the track ends beyond the ring, then the rail pad below it."""
@@ -359,13 +337,11 @@ class _Drawing:
         s.comment("Ports")
         index = 1
         names = [(name, "metal2", y, TRACK_WIDTH) for name, y in self.output_track.items()]
-        names.append((self.unit.gate_port, "metal2", self.gate_track, TRACK_WIDTH))
+        names.append((GATE_PORTS[self.unit.short], "metal2", self.gate_track, TRACK_WIDTH))
         if self.cascode:
             names.append(("VBC", "metal3", self.cascode_track, LANE_WIDTH))
         for name, layer, y, width in names:
             s.port(name, layer, index, (self.port_x, y - width / 2, self.port_x + PORT_LENGTH, y + width / 2))
             index += 1
-        x = self.ring_low + RAIL_PAD / 2
-        top = self.ring_low - RAIL_DROP
-        s.port(self.unit.rail, "metal2", index, (x - RAIL_PAD / 2, top - RAIL_PAD, x + RAIL_PAD / 2, top))
+        rail_port(s, self.unit.rail, index, self.ring_low, self.ring_low)
 

@@ -1,21 +1,17 @@
 """Interdigitated resistor array."""
 
-import json
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from gadmo import kit, magic, patterns, promises
-from gadmo.prims.common import RING_WIDTH, Built, PrimitiveError, check_cell, save, substrate_ring
+from gadmo.prims.common import (RING_WIDTH, VIA1_PAD, VIA2_PAD, Built, PrimitiveError, check_cell, rail_port,
+                                 rail_strap, read_sizing, save, substrate_ring, via1, via2)
 
 # Metal 1 stubs from the unit heads, metal 2 tracks along the channels between rows, metal 3 lanes beside the ring
 STUB_WIDTH = 0.26
-VIA1_SIZE = 0.26
-VIA1_PAD = 0.32
 TRACK_WIDTH = 0.32
 TRACK_PITCH = 0.56
-VIA2_SIZE = 0.32
-VIA2_PAD = 0.40
 LANE_WIDTH = 0.40
 LANE_PITCH = 0.80
 LANE_GAP = 0.60
@@ -28,10 +24,9 @@ CHANNEL_EMPTY = 1.00
 HEAD_METAL_EDGE = 0.03
 STUB_REACH = 1.00
 
-# Port pads below the ring
+# Port pads below the ring, level with the VSS pad
 PORT_DROP = 1.3
 PORT_LENGTH = 1.6
-VSS_PAD = 1.6
 
 DEVICES = ", ".join(sorted(kit.RESISTOR_WIDTHS))
 SIZING = Path("build/bgr500.sizing.json")
@@ -130,31 +125,32 @@ def _length(length, sizing):
         return float(length), "the request"
 
     # Read the sizing JSON, the default one only when it exists
+    if sizing is None and not SIZING.is_file():
+        raise PrimitiveError(f"no unit length was given and there is no sizing at {SIZING}; give --length in um, "
+                             f"or a sizing JSON that gadmo size bgr500 wrote, such as {SIZING}")
     path = Path(sizing) if sizing is not None else SIZING
-    accepted = "give --length in um, or a sizing JSON that gadmo size bgr500 wrote, such as build/bgr500.sizing.json"
-    if not path.is_file():
-        if sizing is None:
-            raise PrimitiveError(f"no unit length was given and there is no sizing at {path}; {accepted}")
-        raise PrimitiveError(f"no sizing at {path}; {accepted}")
     try:
-        design = json.loads(path.read_text())
-        value = design["resistors"]["unit_length_um"]
-    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
+        value = read_sizing(path)["resistors"]["unit_length_um"]
+    except (KeyError, TypeError) as error:
         raise PrimitiveError(f"the sizing {path} gives no resistors.unit_length_um ({type(error).__name__}); "
-                             f"{accepted}") from None
+                             f"give --length in um, or the sizing JSON that gadmo size bgr500 wrote") from None
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise PrimitiveError(f"the sizing {path} gives a unit length of {value!r}, not a number; {accepted}")
+        raise PrimitiveError(f"the sizing {path} gives a unit length of {value!r}, not a number; give --length in um, "
+                             f"or the sizing JSON that gadmo size bgr500 wrote")
     return float(value), str(path)
-
 
 @dataclass
 class _Strap:
-    """A join on one track of a channel, from x0 to x1 with a via at each listed x."""
+    """A join on one track of a channel between two heads, or from one head to a lane beside the ring."""
 
     x0: float
-    x1: float
-    vias: tuple
+    x1: float = math.inf
     lane: int | None = None
+
+    @property
+    def vias(self):
+        """The heads that the join reaches, one via each."""
+        return (self.x0,) if self.lane is not None else (self.x0, self.x1)
 
 
 class _Drawing:
@@ -213,24 +209,21 @@ class _Drawing:
                 for index in range(len(columns) - 1):
                     side = "top" if index % 2 == 0 else "bottom"
                     channel, group = (row + 1, "below") if side == "top" else (row, "above")
-                    joins[(channel, group)].append(_Strap(self.x(columns[index]), self.x(columns[index + 1]),
-                                                          (self.x(columns[index]), self.x(columns[index + 1]))))
+                    joins[(channel, group)].append(_Strap(self.x(columns[index]), self.x(columns[index + 1])))
                 exit_side = "top" if len(columns) % 2 else "bottom"
                 ends.append(((row, "above", columns[0]),
                              (row + 1, "below", columns[-1]) if exit_side == "top" else (row, "above", columns[-1])))
 
-            # Take the chain's two ends and its row changes to lanes
-            heads = [ends[0][0]] + [head for pair in zip([end[1] for end in ends[:-1]], [end[0] for end in ends[1:]])
-                                    for head in pair] + [ends[-1][1]]
-            lanes = []
-            for position, (channel, group, column) in enumerate(heads):
-                if position in (0, len(heads) - 1) or position % 2 == 1:
-                    lanes.append(self.lanes)
-                    self.lanes += 1
-                lane = lanes[-1]
-                joins[(channel, group)].append(_Strap(self.x(column), math.inf, (self.x(column),), lane))
-            self.ends[name] = (lanes[0], lanes[-1])
-            self.transitions += lanes[1:-1]
+            # Give the chain's first entry and last exit a lane each, and each row change a lane of its own
+            def lane_for(*heads):
+                for channel, group, column in heads:
+                    joins[(channel, group)].append(_Strap(self.x(column), lane=self.lanes))
+                self.lanes += 1
+                return self.lanes - 1
+
+            first = lane_for(ends[0][0])
+            self.transitions += [lane_for(before[1], after[0]) for before, after in zip(ends, ends[1:])]
+            self.ends[name] = (first, lane_for(ends[-1][1]))
 
         # Pack each channel's joins onto tracks, left edge first
         for (channel, group), straps in joins.items():
@@ -344,7 +337,7 @@ class _Drawing:
                         for x in strap.vias:
                             self._stub(channel, group, x, y)
                         if strap.lane is not None:
-                            self._via2(self.lane_x(strap.lane), y)
+                            via2(s, self.lane_x(strap.lane), y)
                             landing.setdefault(strap.lane, []).append(y)
 
         # Join each row change on its lane
@@ -364,16 +357,7 @@ class _Drawing:
         else:
             head = self.row_bottom[channel] + STUB_REACH
             s.rect("metal1", x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, head)
-        s.rect("metal1", x - VIA1_PAD / 2, y - VIA1_PAD / 2, x + VIA1_PAD / 2, y + VIA1_PAD / 2)
-        s.rect("metal2", x - VIA1_PAD / 2, y - VIA1_PAD / 2, x + VIA1_PAD / 2, y + VIA1_PAD / 2)
-        s.rect("via1", x - VIA1_SIZE / 2, y - VIA1_SIZE / 2, x + VIA1_SIZE / 2, y + VIA1_SIZE / 2)
-
-    def _via2(self, x, y):
-        """Draw a metal 2 to metal 3 via with its pads."""
-        s = self.script
-        s.rect("metal2", x - VIA2_PAD / 2, y - VIA2_PAD / 2, x + VIA2_PAD / 2, y + VIA2_PAD / 2)
-        s.rect("metal3", x - VIA2_PAD / 2, y - VIA2_PAD / 2, x + VIA2_PAD / 2, y + VIA2_PAD / 2)
-        s.rect("via2", x - VIA2_SIZE / 2, y - VIA2_SIZE / 2, x + VIA2_SIZE / 2, y + VIA2_SIZE / 2)
+        via1(s, x, y)
 
     def ring(self):
         """Draw the substrate guard ring around the units and channels."""
@@ -381,11 +365,7 @@ class _Drawing:
 
     def ring_strap(self):
         """Strap the ring to the VSS port below it."""
-        s = self.script
-        s.comment("Ring strap to VSS")
-        x = self.ring_low_x + VSS_PAD / 2
-        s.rect("metal1", x - 0.3, self.port_bottom + 0.4, x + 0.3, self.ring_low_y + RING_WIDTH)
-        s.rect("via1", x - 0.2, self.port_bottom + 0.5, x + 0.2, self.port_top - 0.2)
+        rail_strap(self.script, "VSS", self.ring_low_x, self.ring_low_y)
 
     def ports(self):
         """Bring each resistor's ends down their lanes to labelled pads below the ring, then VSS."""
@@ -400,5 +380,4 @@ class _Drawing:
                 s.port(f"{name}_{suffix}", "metal3", index,
                        (x - LANE_WIDTH / 2, self.port_bottom, x + LANE_WIDTH / 2, self.port_top))
                 index += 1
-        x = self.ring_low_x + VSS_PAD / 2
-        s.port("VSS", "metal2", index, (x - VSS_PAD / 2, self.port_bottom, x + VSS_PAD / 2, self.port_top))
+        rail_port(s, "VSS", index, self.ring_low_x, self.ring_low_y)
